@@ -1,0 +1,166 @@
+* sampler bench: bootstrapped switches with their arrays from power-up
+* ----------------------------------------------------------------------------
+* sampler.sp: sampler stress, distortion and hold droop
+* ----------------------------------------------------------------------------
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param tconv  = 10u
+.param tcycle = 625n
+.param ttrack = 3.125u
+.param fin    = {100k * 31 / 64}
+.param afs    = 0.5
+.param am1    = {0.5 * 0.891251}
+.param thold  = {72 * 10u}
+
+* ---------------------------------------------------------------- supplies
+vdda   vdda   0 pwl(0 0 1u {vdd})
+vddd   vddd   0 pwl(0 0 1u {vdd})
+vrsrc  vrsrc  0 pwl(0 0 1u {vref})
+rrsrc  vrsrc  vrb   10
+cboard vrb    vrc   100n
+rboard vrc    0     0.1
+lbond  vrb    vrl   2n
+rbond  vrl    vref  1
+xcdec  vref   0     cap_cmim w=115e-6 l=115e-6 m=1
+
+* ---------------------------------------------------------------- sample clock
+vsmp  smpraw 0 pulse(0 {vdd} 0 2n 2n {ttrack - 2n} {tconv})
+rsmp  smpraw smpin 50
+xbsmp smp smpin vddd 0 sg13g2_buf_2
+
+* ---------------------------------------------------------------- inputs
+* conversion 0 power-up, 1 and 2 DC, 3-6 full scale, 7 step from 50 ohm,
+* 8-71 sine at -1 dBFS, 72 full-scale hold; levels change mid-hold.
+vpdc pdc 0 pwl(0 0  7u 0  7.1u 1  17u 1  17.1u 0  27u 0  27.1u 0.5  67u 0.5  67.1u 0
++              71u 0  71.001u 1  77u 1  77.1u 0.5  717u 0.5  717.1u 1)
+vndc ndc 0 pwl(0 0  1u 1  7u 1  7.1u 0  17u 0  17.1u 1  27u 1  27.1u 0.5  67u 0.5  67.1u 1
++              71u 1  71.001u 0  77u 0  77.1u 0.5  717u 0.5  717.1u 0)
+vwfs wfs 0 pwl(0 0  27u 0  27.1u 1  67u 1  67.1u 0)
+vwm1 wm1 0 pwl(0 0  77u 0  77.1u 1  717u 1  717.1u 0)
+vsfs sfs 0 sin(0 {afs} {fin})
+vsm1 sm1 0 sin(0 {am1} {fin})
+bsrcp srcp 0 v = v(pdc) + v(wfs) * v(sfs) + v(wm1) * v(sm1)
+bsrcn srcn 0 v = v(ndc) - v(wfs) * v(sfs) - v(wm1) * v(sm1)
+rsrcp srcp pinp 1k
+rsrcn srcn pinn 1k
+
+* 50 ohm source for conversion 7, connected from before the step to mid-hold
+vstp stp 0 pwl(0 0  71u 0  71.001u 1)
+vstn stn 0 pwl(0 1  71u 1  71.001u 0)
+vc50 c50 0 pwl(0 0  70.2u 0  70.21u 1  78u 1  78.01u 0)
+sstp pinp stpr c50 0 sw50
+sstn pinn stnr c50 0 sw50
+rstp stpr stp 49
+rstn stnr stn 49
+.model sw50 sw vt=0.5 vh=0 ron=1 roff=1e12
+
+* ---------------------------------------------------------------- samplers and arrays
+xsp pinp topp smp vdda 0 sar_sampler
+xsn pinn topn smp vdda 0 sar_sampler
+xap bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 topp vref 0 sar_array
+xan bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 topn vref 0 sar_array
+xcwp topp 0 cparasitic C=250f
+xcwn topn 0 cparasitic C=250f
+
+* ---------------------------------------------------------------- bottom-plate drivers
+* full-scale hold: p groups 256 ... 1 move to ground at the start of cycles 6 ... 14
+vdp8 dp8 0 pwl(0 0 {thold + 6 * tcycle} 0 {thold + 6 * tcycle + 2n} {vdd})
+vdp7 dp7 0 pwl(0 0 {thold + 7 * tcycle} 0 {thold + 7 * tcycle + 2n} {vdd})
+vdp6 dp6 0 pwl(0 0 {thold + 8 * tcycle} 0 {thold + 8 * tcycle + 2n} {vdd})
+vdp5 dp5 0 pwl(0 0 {thold + 9 * tcycle} 0 {thold + 9 * tcycle + 2n} {vdd})
+vdp4 dp4 0 pwl(0 0 {thold + 10 * tcycle} 0 {thold + 10 * tcycle + 2n} {vdd})
+vdp3 dp3 0 pwl(0 0 {thold + 11 * tcycle} 0 {thold + 11 * tcycle + 2n} {vdd})
+vdp2 dp2 0 pwl(0 0 {thold + 12 * tcycle} 0 {thold + 12 * tcycle + 2n} {vdd})
+vdp1 dp1 0 pwl(0 0 {thold + 13 * tcycle} 0 {thold + 13 * tcycle + 2n} {vdd})
+vdp0 dp0 0 pwl(0 0 {thold + 14 * tcycle} 0 {thold + 14 * tcycle + 2n} {vdd})
+vdn  dn  0 0
+
+xbp8 ip8 dp8 vddd 0 sg13g2_buf_2
+xbp7 ip7 dp7 vddd 0 sg13g2_buf_2
+xbp6 ip6 dp6 vddd 0 sg13g2_buf_2
+xbp5 ip5 dp5 vddd 0 sg13g2_buf_2
+xbp4 ip4 dp4 vddd 0 sg13g2_buf_2
+xbp3 ip3 dp3 vddd 0 sg13g2_buf_2
+xbp2 ip2 dp2 vddd 0 sg13g2_buf_2
+xbp1 ip1 dp1 vddd 0 sg13g2_buf_2
+xbp0 ip0 dp0 vddd 0 sg13g2_buf_2
+xbn8 in8 dn vddd 0 sg13g2_buf_2
+xbn7 in7 dn vddd 0 sg13g2_buf_2
+xbn6 in6 dn vddd 0 sg13g2_buf_2
+xbn5 in5 dn vddd 0 sg13g2_buf_2
+xbn4 in4 dn vddd 0 sg13g2_buf_2
+xbn3 in3 dn vddd 0 sg13g2_buf_2
+xbn2 in2 dn vddd 0 sg13g2_buf_2
+xbn1 in1 dn vddd 0 sg13g2_buf_2
+xbn0 in0 dn vddd 0 sg13g2_buf_2
+
+xdp8 ip8 bp8 vref 0 sar_driver wn=4u   wp=8u
+xdp7 ip7 bp7 vref 0 sar_driver wn=2u   wp=4u
+xdp6 ip6 bp6 vref 0 sar_driver wn=1u   wp=2u
+xdp5 ip5 bp5 vref 0 sar_driver wn=0.5u wp=1u
+xdp4 ip4 bp4 vref 0 sar_driver wn=0.3u wp=0.6u
+xdp3 ip3 bp3 vref 0 sar_driver wn=0.3u wp=0.6u
+xdp2 ip2 bp2 vref 0 sar_driver wn=0.3u wp=0.6u
+xdp1 ip1 bp1 vref 0 sar_driver wn=0.3u wp=0.6u
+xdp0 ip0 bp0 vref 0 sar_driver wn=0.3u wp=0.6u
+xdn8 in8 bn8 vref 0 sar_driver wn=4u   wp=8u
+xdn7 in7 bn7 vref 0 sar_driver wn=2u   wp=4u
+xdn6 in6 bn6 vref 0 sar_driver wn=1u   wp=2u
+xdn5 in5 bn5 vref 0 sar_driver wn=0.5u wp=1u
+xdn4 in4 bn4 vref 0 sar_driver wn=0.3u wp=0.6u
+xdn3 in3 bn3 vref 0 sar_driver wn=0.3u wp=0.6u
+xdn2 in2 bn2 vref 0 sar_driver wn=0.3u wp=0.6u
+xdn1 in1 bn1 vref 0 sar_driver wn=0.3u wp=0.6u
+xdn0 in0 bn0 vref 0 sar_driver wn=0.3u wp=0.6u
+
+* ---------------------------------------------------------------- run
+.control
+set num_threads=1
+shell rm -f sampler_nodes.txt
+save v(smp) v(vdda) i(vdda) v(pinp) v(pinn) v(topp) v(topn)
++ v(xsp.vs) v(xsp.mid) v(xsp.gate) v(xsp.boost) v(xsp.cbot) v(xsp.gctl) v(xsp.casc)
++ v(xsp.sample_rc) v(xsp.track_b) v(xsp.track_d) v(xsp.hold)
++ v(xsn.vs) v(xsn.mid) v(xsn.gate) v(xsn.boost) v(xsn.cbot) v(xsn.gctl) v(xsn.casc)
++ v(xsn.sample_rc) v(xsn.track_b) v(xsn.track_d) v(xsn.hold)
+tran 2n 730u 0 20n
+
+let sample = v(smp)
+let vdd = v(vdda)
+let vss = v(smp) - v(smp)
+let supply = i(vdda)
+let vin_p = v(pinp)
+let vin_n = v(pinn)
+let top_p = v(topp)
+let top_n = v(topn)
+let vs_p = v(xsp.vs)
+let vs_n = v(xsn.vs)
+let mid_p = v(xsp.mid)
+let mid_n = v(xsn.mid)
+let gate_p = v(xsp.gate)
+let gate_n = v(xsn.gate)
+let boost_p = v(xsp.boost)
+let boost_n = v(xsn.boost)
+let cbot_p = v(xsp.cbot)
+let cbot_n = v(xsn.cbot)
+let gctl_p = v(xsp.gctl)
+let gctl_n = v(xsn.gctl)
+let casc_p = v(xsp.casc)
+let casc_n = v(xsn.casc)
+let sample_rc_p = v(xsp.sample_rc)
+let sample_rc_n = v(xsn.sample_rc)
+let track_b_p = v(xsp.track_b)
+let track_b_n = v(xsn.track_b)
+let track_d_p = v(xsp.track_d)
+let track_d_n = v(xsn.track_d)
+let hold_p = v(xsp.hold)
+let hold_n = v(xsn.hold)
+
+set wr_singlescale
+set wr_vecnames
+wrdata sampler_nodes.txt sample vdd vss supply vin_p vin_n top_p top_n vs_p vs_n mid_p mid_n
++ gate_p gate_n boost_p boost_n cbot_p cbot_n gctl_p gctl_n casc_p casc_n
++ sample_rc_p sample_rc_n track_b_p track_b_n track_d_p track_d_n hold_p hold_n
+echo "sampler: wrote sampler_nodes.txt"
+.endc
+
+.end

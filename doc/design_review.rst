@@ -1,0 +1,106 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst: faults found in the plan and their fixes
+.. ----------------------------------------------------------------------------
+
+=====================
+devmono design review
+=====================
+
+1 Scope
+=======
+
+The plan was reviewed before any design work, by reviewers who had only the
+specification and the plan. They worked concrete cases through it and
+reported the faults they could show. Each fault below was fixed in the plan
+before the circuits were drawn. No limit was eased.
+
+2 Findings
+==========
+
+The table below lists each failing case, its severity, the fix and the test
+or run that covers it. Where the run belongs to a later stage, the stage is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With no vref decoupling and 50 ohm of source, the MSB move pulls vref
+       down by 0.75 V, still 48 mV low 312 ns later (12 LSB near code 767).
+     - high
+     - Board network fixed (10 ohm, 100 nF, 1 ohm and 2 nH of pin and bond
+       wire) and 20 pF of cap_cmim on vref inside sar_core.
+     - dc prints the vref droop at each decision; rows main_tt and
+       main_corners.
+   * - R2
+     - Model weights from the array alone miss about 160 fF of top-plate
+       parasitics, about 10 LSB of model error at the +-0.9 V inputs.
+     - high
+     - Group steps are measured on sar_core with samplers and comparator
+       attached, at each step's common mode.
+     - Model stage: row model_agreement and a model test in which 100 fF
+       more must move the gain by about 1.4%.
+   * - R3
+     - Switch off leakage at 85 C and ff droops a side by 1 LSB or more over
+       the 5.6 us hold, and no bench looked at it.
+     - high
+     - Differential droop of 0.25 LSB at most at ff_hot sizes the switch.
+     - sampler prints droop_lsb from a full-scale hold with the bottom
+       plates moved; dc at ff_hot.
+   * - R4
+     - A bootstrapped switch with an NMOS charging device exceeds 1.32 V
+       (about 2.6 V at power-up with the capacitor empty).
+     - high
+     - Topology bounded in every phase; stress measured from power-up, at
+       0 V and 1.0 V inputs and at 0 dBFS.
+     - Row sampler_stress at every corner; the ss, 1.32 V, -40 C crossing
+       outside CI.
+   * - R5
+     - The offset-shift row needs about 24 um2 per input device, which broke
+       a 5% top-plate budget, and the latch offset had no budget.
+     - high
+     - Comparator sized for offset shift first, with a preamplifier gain of
+       4 or more at common mode 0 V; top-plate budget 8% of the array.
+     - Row comp_offset_shift, 30 samples; comp_offset prints gain and offset
+       at each common mode.
+   * - R6
+     - At common mode 0 V and ff_hot the preamplifier gain falls to about 1,
+       so the latch noise is not divided down.
+     - high
+     - Gain of 4 or more at common mode 0 V; the latch term is printed on
+       its own and enters the model.
+     - comp_noise prints gain, latch term and total at each common mode;
+       model stage: sndr at ss_cold and ff_hot.
+   * - R7
+     - Transition pairs at ideal code centres no longer straddle the major
+       transitions once the gain error reaches a few percent.
+     - medium
+     - Pairs at ideal codes 252/279, 509/514 and 745/772.
+     - dc prints each code; a one-unit error in the 256-unit group, run once
+       outside CI (crossings stage).
+   * - R8
+     - The sixteen-input run twice per corner took 190 to 230 CPU minutes.
+     - medium
+     - One transistor run per corner; dc carries the model comparison.
+     - Wall time of each whole signoff run, in the README.
+   * - R9
+     - A 40% or 60% duty clock leaves 250 ns, not 312 ns, for each half
+       cycle.
+     - low
+     - Every budget set against 250 ns.
+     - Row comp_resolve; dc at ss_cold with 40% and 60% duty, outside CI
+       (crossings stage).
+   * - R10
+     - No reset state: with sample high in reset the bootstrap capacitors
+       never charge, and the dc bench threw away the first conversion.
+     - medium
+     - In reset sample, comp_clk, dp, dn and done are low; the first
+       conversion after release is valid.
+     - dc scores the first conversion from power-up (first_error_lsb);
+       logic stage: resets in mid-conversion at each clock phase.

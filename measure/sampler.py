@@ -1,0 +1,242 @@
+# ----------------------------------------------------------------------------
+# sampler.py: sampler bench figures from its wrdata files
+# ----------------------------------------------------------------------------
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LSB = 2.0 / 1024
+PERIOD = 10e-6
+CYCLE = PERIOD / 16
+HARMONICS = range(2, 10)
+
+# conversions of the bench, in order
+SEGMENTS = (
+    ("power_up", 1),
+    ("dc", 2),
+    ("full_scale", 4),
+    ("step_50ohm", 1),
+    ("sine", 64),
+    ("hold", 1),
+)
+SINE_CYCLES = 31
+
+# held value is read at the end of cycle 5, before the first plate move
+READ_DELAY = CYCLE - 75e-9
+
+SIDES = ("p", "n")
+SHARED = ("sample", "vdd", "vss")
+MOS_PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
+
+
+# ---------------------------------------------------------------- input
+def read_table(path) -> dict[str, np.ndarray]:
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(path)
+    with path.open() as handle:
+        names = handle.readline().split()
+    if len(names) < 2 or names[0] != "time":
+        raise ValueError(f"{path.name}: no vector names in the first line")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise ValueError(f"{path.name}: expected {len(names)} columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path.name}: holds a value that is not a number")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise ValueError(f"{path.name}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def subckt_devices(netlist: str, cell: str) -> list[tuple[str, list[str], list[str]]]:
+    """Devices of one subcircuit as (name, terminal names, nets)."""
+    match = re.search(rf"^\.subckt {cell}\b(.*?)^\.ends", netlist, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    devices = []
+    for line in match.group(1).splitlines()[1:]:
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        model = next((word for word in words[1:] if word.startswith(("sg13_", "cap_", "rppd", "rsil", "rhigh", "cparasitic"))), None)
+        if model is None:
+            raise ValueError(f"{cell}: cannot read device line '{line.strip()}'")
+        nets = words[1:words.index(model)]
+        if model.startswith("sg13_"):
+            if len(nets) != 4:
+                raise ValueError(f"{cell}: {words[0]} has {len(nets)} terminals")
+            devices.append((words[0], ["d", "g", "s", "b"], nets))
+        elif model != "cparasitic":
+            devices.append((words[0], ["p", "m"], nets[:2]))
+    if not devices:
+        raise ValueError(f"{cell}: no devices")
+    return devices
+
+
+# ---------------------------------------------------------------- stress
+def device_pairs(devices):
+    """Terminal pairs judged for each device: gs, gd, ds of a MOS, the two ends otherwise."""
+    for name, terminals, nets in devices:
+        net = dict(zip(terminals, nets))
+        if "g" in net:
+            for first, second in MOS_PAIRS:
+                yield name, first + second, net[first], net[second]
+        else:
+            yield name, "pm", net["p"], net["m"]
+
+
+def stress(table: dict, devices, node, window=None) -> list[tuple[float, float, str, str]]:
+    """Largest |V| of every device terminal pair, worst first.
+
+    node maps a subcircuit net to its column in table.  Returns
+    (volts, time, device, pair) for each pair.
+    """
+    time = table["time"]
+    keep = np.ones(time.size, bool) if window is None else (time >= window[0]) & (time <= window[1])
+    if not keep.any():
+        raise ValueError("stress window holds no time point")
+    result = []
+    for name, pair, first, second in device_pairs(devices):
+        difference = np.abs(table[node(first)][keep] - table[node(second)][keep])
+        index = int(np.argmax(difference))
+        result.append((float(difference[index]), float(time[keep][index]), name, pair))
+    result.sort(key=lambda row: -row[0])
+    return result
+
+
+# ---------------------------------------------------------------- timing
+def falling_edges(time, value, threshold):
+    below = value < threshold
+    index = np.nonzero(~below[:-1] & below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def segment_edges(edges: np.ndarray) -> dict[str, np.ndarray]:
+    expected = sum(count for _, count in SEGMENTS)
+    if edges.size != expected:
+        raise ValueError(f"{edges.size} sampling edges, expected {expected}")
+    if np.any(np.abs(np.diff(edges) - PERIOD) > 0.01 * PERIOD):
+        raise ValueError("sampling edges are not one period apart")
+    out, start = {}, 0
+    for name, count in SEGMENTS:
+        out[name] = edges[start:start + count]
+        start += count
+    return out
+
+
+# ---------------------------------------------------------------- distortion
+def thd_dbc(samples: np.ndarray, cycles: int) -> float:
+    """THD of a coherently sampled sine, harmonics 2 to 9 folded into the band."""
+    samples = np.asarray(samples, float)
+    count = samples.size
+    if count < 8 or not np.all(np.isfinite(samples)):
+        raise ValueError("too few or non-finite samples")
+    if np.gcd(cycles, count) != 1:
+        raise ValueError("record is not coherent")
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    fundamental_bin = cycles % count
+    if fundamental_bin > count // 2:
+        fundamental_bin = count - fundamental_bin
+    bins = set()
+    for order in HARMONICS:
+        folded = (order * cycles) % count
+        folded = min(folded, count - folded)
+        if folded in (0, fundamental_bin):
+            raise ValueError(f"harmonic {order} falls on DC or the fundamental")
+        bins.add(folded)
+    fundamental = power[fundamental_bin]
+    if fundamental <= 0:
+        raise ValueError("no fundamental")
+    return 10 * np.log10(sum(power[b] for b in bins) / fundamental)
+
+
+# ---------------------------------------------------------------- droop
+def droop(time, value, start, stop, moves, guard=20e-9, settle=250e-9):
+    """Drift of value from start to stop with the plate moves taken out.
+
+    The span from guard before each move to settle after it is bridged at the
+    drift rate of the quiet piece before it, so only the slow change is summed.
+    """
+    def at(when):
+        if not time[0] <= when <= time[-1]:
+            raise ValueError(f"time {when:.4e} outside the run")
+        return float(np.interp(when, time, value))
+
+    moves = sorted(moves)
+    if any(not start + guard < move < stop - settle for move in moves):
+        raise ValueError("a plate move lies outside the hold")
+    total, begin = 0.0, start
+    for move in moves:
+        quiet = move - guard - begin
+        if quiet <= 0:
+            raise ValueError("plate moves overlap")
+        piece = at(move - guard) - at(begin)
+        total += piece * (1 + (guard + settle) / quiet)
+        begin = move + settle
+    total += at(stop) - at(begin)
+    return total
+
+
+# ---------------------------------------------------------------- figures
+def figures(folder: Path) -> list[str]:
+    table = read_table(folder / "sampler_nodes.txt")
+    netlist = (folder / "cells.spice").read_text()
+    devices = subckt_devices(netlist, "sar_sampler")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise ValueError("SIGNOFF_VDD is not set")
+    time = table["time"]
+    edges = segment_edges(falling_edges(time, table["sample"], vdd / 2))
+
+    lines = []
+    worst = []
+    for side in SIDES:
+        def node(net, side=side):
+            column = net if net in SHARED else f"{net}_{side}"
+            if column not in table:
+                raise ValueError(f"column {column} missing")
+            return column
+        rows = stress(table, devices, node)
+        worst.append(rows[0])
+        step = edges["step_50ohm"][0]
+        step_rows = stress(table, devices, node, (step - 2.2e-6, step - 5e-9))
+        lines.append(f"stress_step_{side} = {step_rows[0][0]:.4f}")
+        lines.append(f"* side {side} worst: {rows[0][2]} {rows[0][3]} {rows[0][0]:.3f} V at {rows[0][1] * 1e6:.3f} us")
+        lines.append(f"* side {side} 50 ohm step worst: {step_rows[0][2]} {step_rows[0][3]} {step_rows[0][0]:.3f} V")
+    stress_v = max(row[0] for row in worst)
+
+    held = [np.interp(edge + READ_DELAY, time, table["top_p"] - table["top_n"]) for edge in edges["sine"]]
+    thd = thd_dbc(np.array(held), SINE_CYCLES)
+
+    hold = edges["hold"][0]
+    moves = [hold + (cycle - 5) * CYCLE for cycle in range(6, 15)]
+    stop = hold + PERIOD - 3.125e-6 - 20e-9
+    differential = table["top_p"] - table["top_n"]
+    droop_lsb = droop(time, differential, hold + 100e-9, stop, moves) / LSB
+
+    first, last = edges["dc"][0] - 3.125e-6, edges["dc"][-1] + PERIOD - 3.125e-6
+    window = (time >= first) & (time <= last)
+    current = -np.trapezoid(table["supply"][window], time[window]) / (time[window][-1] - time[window][0])
+    lines.append(f"power_uw = {current * vdd * 1e6:.4f}")
+
+    lines[:0] = [f"thd_dbc = {thd:.2f}", f"stress_v = {stress_v:.4f}", f"droop_lsb = {droop_lsb:.3f}"]
+    return lines
+
+
+def main() -> int:
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("sampler: SIGNOFF_DIR is not set")
+    for line in figures(Path(folder)):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

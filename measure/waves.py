@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# waves.py: ngspice wrdata reader and dc bench scoring
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from measure import codes
+
+DECISIONS = codes.BITS
+
+
+def read_wrdata(path: Path, columns: list[str]) -> dict[str, np.ndarray]:
+    """Read an ngspice wrdata file: a time and a value column for each vector."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(path)
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise ValueError(f"{path.name}: expected {2 * len(columns)} columns, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path.name}: holds a value that is not a number")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(table["time"]) < 0):
+        raise ValueError(f"{path.name}: time runs backwards")
+    return table
+
+
+def rising_edges(time: np.ndarray, value: np.ndarray, threshold: float) -> np.ndarray:
+    """Times at which value crosses threshold upwards, interpolated."""
+    above = value > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time: np.ndarray, value: np.ndarray, when: float) -> float:
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"time {when:.4e} outside the run")
+    return float(np.interp(when, time, value))
+
+
+def score_conversions(table: dict, ideal: list[int], vdd: float, vref: float,
+                      start: float, conversion: float) -> list[str]:
+    """Figures of the dc bench as 'name = value' lines.
+
+    ideal holds the first conversion's code and then the sixteen of the test.
+    """
+    time = table["time"]
+    threshold = vdd / 2
+    done = rising_edges(time, table["done"], threshold)
+    if len(done) != len(ideal):
+        raise ValueError(f"{len(done)} conversions ended, expected {len(ideal)}")
+
+    measured = []
+    for edge in done:
+        levels = [value_at(time, table[f"data{bit}"], edge + 0.25 * conversion / 16)
+                  for bit in range(codes.BITS - 1, -1, -1)]
+        measured.append(codes.bits_to_code(levels, threshold))
+
+    fit = codes.fit_codes(ideal[1:], measured[1:])
+    first_error = measured[0] - fit.predict(ideal[0])
+
+    energy = (value_at(time, table["e_vdda"], done[-1]) - value_at(time, table["e_vdda"], done[0]),
+              value_at(time, table["e_vref"], done[-1]) - value_at(time, table["e_vref"], done[0]))
+    span = done[-1] - done[0]
+    power_vdda, power_vref = (1e6 * e / span for e in energy)
+
+    clock_edges = rising_edges(time, table["comp_clk"], threshold)
+    droop = np.zeros(DECISIONS)
+    for previous, edge in zip(done[:-1], done[1:]):
+        decisions = clock_edges[(clock_edges > previous) & (clock_edges < edge)]
+        if len(decisions) != DECISIONS:
+            raise ValueError(f"{len(decisions)} decisions in the conversion ending at {edge:.4e}, expected {DECISIONS}")
+        for k, when in enumerate(decisions):
+            droop[k] = max(droop[k], vref - value_at(time, table["vref_core"], when))
+
+    lines = [f"first_code = {measured[0]}", f"first_ideal = {ideal[0]}",
+             f"first_error_lsb = {abs(first_error):.3f}"]
+    for want, got in zip(ideal[1:], measured[1:]):
+        lines.append(f"code_{want} = {got}")
+    lines += [
+        f"code_error_lsb = {fit.code_error_lsb:.3f}",
+        f"gain_error_pct = {100 * (fit.gain - 1):.3f}",
+        f"offset_lsb = {fit.offset_lsb:.3f}",
+        f"power_vdda_uw = {power_vdda:.4f}",
+        f"power_vref_uw = {power_vref:.4f}",
+        f"power_uw = {power_vdda + power_vref:.4f}",
+    ]
+    lines += [f"vref_droop_mv_d{k + 1} = {1e3 * value:.3f}" for k, value in enumerate(droop)]
+    return lines
