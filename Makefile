@@ -24,6 +24,9 @@ build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cells.py
 cells/sar_array.sch cells/sar_array.sym: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py
 
+cells/sar_comparator.sch: scripts/gen_comparator.py
+	$(PYTHON) scripts/gen_comparator.py
+
 # ---------------------------------------------------------------- tests
 test: all ctrl-test
 	$(PYTHON) -m pytest -q tests

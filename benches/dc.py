@@ -69,7 +69,7 @@ def input_pwl(vd_list: list[float], start: float) -> tuple[str, str]:
         points_p += [(edge, COMMON_MODE + previous / 2), (edge + 10e-9, COMMON_MODE + vd / 2)]
         points_n += [(edge, COMMON_MODE - previous / 2), (edge + 10e-9, COMMON_MODE - vd / 2)]
         previous = vd
-    as_text = lambda points: " ".join(f"{t:.4e} {v:.6f}" for t, v in points)
+    as_text = lambda points: " ".join(f"{t:.7e} {v:.6f}" for t, v in points)
     return as_text(points_p), as_text(points_n)
 
 
@@ -119,7 +119,8 @@ rrst rst_src rst_n 50
 xcore vinp vinn vref_core vdda 0 sample comp_clk {dp} {dn} outp outn sar_core
 xctrl clk rst_n outp sample comp_clk {dp} {dn} {data} done vddd 0 sar_ctrl_cosim
 
-.tran 5n {stop:.4e} 0 20n
+* Supplies start at 0 V, so the run starts from all nodes at 0 V.
+.tran 5n {stop:.4e} 0 20n uic
 .control
 * XSPICE devices pull trtol down to 1 for the whole circuit; xtrtol restores it
 set xtrtol=7
@@ -129,6 +130,7 @@ let p_vdda = v(vdda_pin) * i(vdda_sense)
 let p_vref = v(vref_pin) * i(vref_sense)
 let e_vdda = integ(p_vdda)
 let e_vref = integ(p_vref)
+rusage time
 wrdata dc_waves.txt v(done) v(comp_clk) v(vref_core) e_vdda e_vref {' '.join(f'v({name})' for name in data.split())}
 .endc
 .end

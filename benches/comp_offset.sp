@@ -1,0 +1,141 @@
+comp_offset: sar_comparator untrimmed offset against common mode, bisection
+* ----------------------------------------------------------------------------
+* comp_offset.sp: comparator offset search over common mode
+* ----------------------------------------------------------------------------
+* At each common mode the differential input is bisected over +-10 mV in 13
+* steps (2.4 uV), one decision per step from a fresh power-up.  The preamplifier
+* gain is then taken at the trip point +-0.5 mV, from the differential of the
+* preamplifier outputs at the moment the latch fires (first latch node at vdd/2).
+* Common mode label 62 stands for 62.5 mV.
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param cml=0 vd=0
+.param vcm={cml == 62 ? 0.0625 : cml*1m}
+
+* ---------------------------------------------------------------- supplies
+vdd  vdd  0 pwl(0 0 20n {vdd})
+vddc vddc 0 pwl(0 0 20n {vdd})
+
+* ---------------------------------------------------------------- inputs onto the sampled array
+vp   sp 0 {vcm+vd/2}
+vn   sn 0 {vcm-vd/2}
+rp   sp inp 1k
+rn   sn inn 1k
+xcp  inp 0 cap_cmim w=69.05u l=69.05u m=1
+xcn  inn 0 cap_cmim w=69.05u l=69.05u m=1
+
+* ---------------------------------------------------------------- clock, reset until 60 ns
+vck  ck0 0 pulse(0 {vdd} 60n 2n 2n 248n 625n)
+rck  ck0 ck1 50
+xck  clk ck1 vddc 0 sg13g2_buf_2
+
+* ---------------------------------------------------------------- comparator and loads
+xdut  inp inn clk outp outn vdd 0 sar_comparator
+xlp   loadp outp vdd 0 sg13g2_buf_2
+xln   loadn outn vdd 0 sg13g2_buf_2
+
+.control
+set failed = 0
+setplot const
+let offsets = vector(5)
+let gains   = vector(5)
+let index   = 0
+
+foreach label 0 62 125 250 500
+
+  * bisection
+  setplot const
+  let low  = -10m
+  let high = 10m
+  let step = 0
+  while step lt 13
+    let middle = (low + high)/2
+    set value = "$&middle"
+    alterparam cml = $label
+    alterparam vd = $value
+    reset
+    save v(outp) v(outn) v(vdd)
+    tran 0.2n 120n
+    let half = v(vdd)[length(v(vdd))-1]/2
+    let up   = v(outp)[length(v(outp))-1]
+    let down = v(outn)[length(v(outn))-1]
+    let valid = abs(up - down) gt half
+    let above = up gt down
+    set valid = "$&valid"
+    set above = "$&above"
+    setplot const
+    destroy all
+    if $valid = 0
+      echo "comp_offset: no valid decision at cm $label mV, vd $value"
+      set failed = 1
+    end
+    if $above = 1
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let trip = (low + high)/2
+  if abs(trip) gt 9.9m
+    echo "comp_offset: trip point at the search limit for cm $label mV"
+    set failed = 1
+  end
+  let offsets[index] = trip
+
+  * gain at the trip point
+  let differential = vector(2)
+  let side = 0
+  foreach sign 1 -1
+    let drive = trip + $sign*0.5m
+    set value = "$&drive"
+    alterparam vd = $value
+    reset
+    save v(xdut.dip) v(xdut.din) v(xdut.lp) v(xdut.ln) v(vdd)
+    tran 0.2n 120n
+    let half = v(vdd)[length(v(vdd))-1]/2
+    let fire = -1
+    if $sign = 1
+      meas tran fire when v(xdut.lp)=half fall=1
+    else
+      meas tran fire when v(xdut.ln)=half fall=1
+    end
+    let spread = 0
+    let rising = -9
+    let falling = -9
+    if fire gt 0
+      meas tran rising find v(xdut.dip) at=fire
+      meas tran falling find v(xdut.din) at=fire
+      let spread = rising - falling
+    else
+      echo "comp_offset: latch did not fire at cm $label mV"
+      set failed = 1
+    end
+    set spread = "$&spread"
+    setplot const
+    destroy all
+    let differential[side] = $spread
+    let side = side + 1
+  end
+  let gains[index] = (differential[0] - differential[1])/1m
+  let index = index + 1
+end
+
+* ---------------------------------------------------------------- report
+if $failed = 0
+  let index = 0
+  foreach label 0 62 125 250 500
+    let offset = offsets[index]*1e3
+    let gain = gains[index]
+    echo "offset_mv_cm$label = $&offset"
+    echo "gain_cm$label = $&gain"
+    let index = index + 1
+  end
+  let shift = (vecmax(offsets) - vecmin(offsets))*1e3
+  echo "shift_mv = $&shift"
+else
+  echo "comp_offset: failed, no figure printed"
+end
+.endc
+.end
