@@ -28,3 +28,84 @@ names it there.
 Any XSPICE device lowers ``trtol`` to 1 for the whole circuit, which gave
 about 40% more time points on the analog part of a run. The dc bench sets
 ``xtrtol=7`` to restore the usual truncation tolerance.
+
+2 Comparator
+============
+
+2.1 Decision followed the SR latch's state
+------------------------------------------
+
+A +0.5 mV input after a -10 mV decision came out wrong at every common mode.
+The NAND inputs loaded the two latch nodes differently depending on the SR
+latch's state. Two inverters now buffer each latch node before the NAND
+latch.
+
+2.2 Preamplifier tail left on through the window
+------------------------------------------------
+
+The first cut drew 776 fJ per decision because the preamplifier tail stayed
+on for the whole evaluation window, charging its outputs and the input
+pair's channel towards vdd. A series tail cut-off, gated by the buffered
+latch nodes, stops the current once the latch has decided (about 230 fJ per
+decision at tt).
+
+2.3 First noise sizing
+----------------------
+
+A 12 um / 2 um input pair with 20 fF loads and about 10 uA per side gave
+372 uV rms at ff_hot against the 350 uV target. The pair became 24 um / 1 um
+(same area, higher gm/Id), the tail 2 um long, and the loads 50 fF of
+cap_cmim, which gave 243 uV rms.
+
+2.4 Latch fed from the preamplifier by PMOS devices
+---------------------------------------------------
+
+A latch triggered by PMOS devices would need the preamplifier outputs near
+vdd - |Vtp|, which at common mode 0 V drives the input pair into triode and
+collapses the gain. The latch has NMOS inputs, which fire at 0.3 to 0.45 V.
+
+2.5 Clock feedthrough beyond the rails
+--------------------------------------
+
+In a tt simulation of a prototype, the latch nodes rose about 0.1 V above
+vdd and the preamplifier outputs fell about 0.14 V below ground at the clock
+edges. No bench measures this yet. Smaller reset switches are the first
+remedy to try.
+
+3 Sampler
+=========
+
+3.1 Longer switch channel leaked more
+-------------------------------------
+
+A longer channel was tried against hold leakage, but the kit's off leakage
+rises with channel length (1.55 nA/um at 0.13 um and 11.4 nA/um at 0.5 um,
+ff, 85 C). The switch is a stack of two minimum-length devices whose middle
+node floats in hold. The upper device then sees a negative Vgs, which cuts
+the leakage about four times at 1 V.
+
+3.2 Gate discharged before the boost node
+-----------------------------------------
+
+In the first discharge order the switch gate fell while the boosted node
+stayed high, giving 1.4 to 1.5 V across the boost PMOS and the cascode. The
+boost PMOS now stays on through the hold edge, so the gate follows the
+boosted node down, and the discharge device is slow.
+
+3.3 Bottom plate dragged below ground at the track edge
+-------------------------------------------------------
+
+When tracking began, the bootstrap capacitor's bottom plate and the boost
+PMOS gate were pulled 0.15 to 0.18 V below ground, giving up to 1.51 V on
+four devices. The internal sample edge is now slowed by an RC, and a chain
+of three inverters orders the phases. Short spikes remain at ss_cold and
+ff_hot (section 3.5).
+
+3.4 Input step from a low-impedance source
+------------------------------------------
+
+A 0 to 1.0 V step from 50 ohm during tracking drove the switch Vgs to
+1.744 V at ff_hot, because the gate follows the pin at once while the 7 pF
+top plate lags. A 3 kohm series rppd still gave 1.345 V. With 8 kohm the
+figure is 1.269 V, and tracking still settles within 0.11 mV because the
+time constant is about 70 ns against 3.125 us of tracking.

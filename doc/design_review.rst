@@ -104,3 +104,29 @@ named.
        conversion after release is valid.
      - dc scores the first conversion from power-up (first_error_lsb);
        logic stage: resets in mid-conversion at each clock phase.
+
+3 Second review
+===============
+
+A second reading of the plan raised the case below. It held in simulation
+and was fixed in the sampler.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The input port allows any source impedance up to 1 kohm, but every
+       bench used exactly 1 kohm. A 0 to 1.0 V step from 50 ohm during
+       tracking puts the boost plus the drop across the switch between gate
+       and top plate: 1.744 V at ff_hot in the first cut.
+     - high
+     - An 8 kohm rppd between the pin and the node shared by the switch and
+       its bootstrap capacitor (3 kohm still gave 1.345 V).
+     - The sampler bench steps one input from 50 ohm during tracking and
+       prints that segment's stress on its own; row sampler_stress.
