@@ -119,9 +119,9 @@ set num_threads=1
 shell rm -f sampler_nodes.txt
 save v(smp) v(vdda) i(vdda) v(pinp) v(pinn) v(topp) v(topn)
 + v(xsp.vs) v(xsp.mid) v(xsp.gate) v(xsp.boost) v(xsp.cbot) v(xsp.gctl) v(xsp.casc)
-+ v(xsp.sample_rc) v(xsp.track_b) v(xsp.track_d) v(xsp.hold) v(xsp.track_e) v(xsp.dis) v(xsp.norp)
++ v(xsp.sample_rc) v(xsp.track_b) v(xsp.track_d) v(xsp.hold) v(xsp.track_e) v(xsp.dis)
 + v(xsn.vs) v(xsn.mid) v(xsn.gate) v(xsn.boost) v(xsn.cbot) v(xsn.gctl) v(xsn.casc)
-+ v(xsn.sample_rc) v(xsn.track_b) v(xsn.track_d) v(xsn.hold) v(xsn.track_e) v(xsn.dis) v(xsn.norp)
++ v(xsn.sample_rc) v(xsn.track_b) v(xsn.track_d) v(xsn.hold) v(xsn.track_e) v(xsn.dis)
 tran 2n 730u 0 20n
 
 let sample = v(smp)
@@ -158,15 +158,13 @@ let track_e_p = v(xsp.track_e)
 let track_e_n = v(xsn.track_e)
 let dis_p = v(xsp.dis)
 let dis_n = v(xsn.dis)
-let norp_p = v(xsp.norp)
-let norp_n = v(xsn.norp)
 
 set wr_singlescale
 set wr_vecnames
 wrdata sampler_nodes.txt sample vdd vss supply vin_p vin_n top_p top_n vs_p vs_n mid_p mid_n
 + gate_p gate_n boost_p boost_n cbot_p cbot_n gctl_p gctl_n casc_p casc_n
 + sample_rc_p sample_rc_n track_b_p track_b_n track_d_p track_d_n hold_p hold_n
-+ track_e_p track_e_n dis_p dis_n norp_p norp_n
++ track_e_p track_e_n dis_p dis_n
 echo "sampler: wrote sampler_nodes.txt"
 .endc
 

@@ -109,3 +109,31 @@ A 0 to 1.0 V step from 50 ohm during tracking drove the switch Vgs to
 top plate lags. A 3 kohm series rppd still gave 1.345 V. With 8 kohm the
 figure is 1.269 V, and tracking still settles within 0.11 mV because the
 time constant is about 70 ns against 3.125 us of tracking.
+
+3.5 Edge spikes on the bootstrap's control devices
+--------------------------------------------------
+
+The second attempt reordered the hold edge (the bottom plate of the
+bootstrap capacitor is pulled down before the cascode discharges the gate),
+slowed the fall of the internal hold signal, widened the bottom-plate
+pull-down and added 290 fF on the switch's input node against its charge
+injection. This brought stress under 1.32 V at tt (1.2954 V) and ss_cold
+(1.1838 V) with a 7 um switch, but not at ff_hot (1.4318 V). At ff_hot vdd
+is 1.32 V, so every rail-to-rail device already sits at the limit and any
+coupling kick past a rail fails the row.
+
+3.6 Switch leakage after the MSB move
+-------------------------------------
+
+With wide switches the dc bench missed its row at ff_hot (1.029 LSB): the
+mid-scale pair 509/514 came out as 508/515 (with the second attempt's
+switch in its late, wider trials). After the MSB move the moved
+side's top plate sits near 0 V while its input stays at 0.5 V, so the off
+switch leaks into that plate for the rest of the conversion, and the error
+has the sign of the first decision. The sampler bench's full-scale hold did
+not show it. A 1.5 um switch pair gave 0.375 LSB at ff_hot but raised the
+track-edge stress at tt to 1.3728 V, because the top plate then lags the
+boosted gate for longer. A 3 um pair gave 0.375 LSB at ff_hot and 1.2779 V
+at tt (1.4042 V at ff_hot), and was kept. The 300 ohm Ron target no longer
+sets the switch, because the 8 kohm input resistor dominates the tracking
+time constant.
