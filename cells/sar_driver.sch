@@ -18,3 +18,5 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 200 0 0 0 {name=p2 lab=out}
 C {iopin.sym} 200 -50 0 0 {name=p3 lab=vref}
 C {iopin.sym} 200 50 0 0 {name=p4 lab=vss}
+T {wp: restores vref while tracking, twice wn} 40 -120 0 0 0.2 0.2 {}
+T {wn: pulls the group to ground, sized per weight in sar_core} 40 80 0 0 0.2 0.2 {}

@@ -29,14 +29,20 @@ RESULTS_TABLE
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk`), ngspice
 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog 13,
-xschem, Python 3 with NumPy and pytest, and the `signoff` command, which is
-the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is
-signed off.
+xschem and Python 3. It also needs the `signoff` command, which is the
+project's sign-off tool: it runs every bench at every corner and judges each
+figure against the limits in `signoff/devmono.limits.toml`. Only a run whose
+last line reads SIGNOFF PASS is signed off. The two set-up commands are:
 
 ```
-make test                                  # netlists, controller testbench, measurement tests
-signoff run signoff/devmono.toml           # every bench at every corner, judged against the limits
+python3 -m pip install pytest numpy
+make test
 ```
+
+`make test` netlists the cells from their schematics, builds the controller
+for co-simulation, runs its Icarus testbench and the measurement tests. CI
+(`.ci/run`) then runs `signoff run signoff/devmono.toml` whole and prints
+`signoff/pending`, the list of rows and parts not met or not built yet.
 
 `make tt` runs the sixteen-input test on transistors at 1.2 V and 27 C and
 prints each code against its ideal code. `make corners` repeats it at the
