@@ -56,8 +56,8 @@ C {lab_pin.sym} 660 -370 0 1 {name=l23 lab=gctl}
 C {lab_pin.sym} 620 -340 0 0 {name=l24 lab=gate}
 C {lab_pin.sym} 660 -310 0 1 {name=l25 lab=cbot}
 C {lab_pin.sym} 660 -340 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -240 0 0 {name=M7 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M5 fully on before hold falls, gently} 670 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -240 0 0 {name=M7 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3u/0.6u: gctl falls in about 1 ns, so the gate draws its charge through M12 gently} 670 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -270 0 1 {name=l27 lab=gctl}
 C {lab_pin.sym} 620 -240 0 0 {name=l28 lab=sample_rc}
 C {lab_pin.sym} 660 -210 0 1 {name=l29 lab=cbot}
@@ -88,8 +88,8 @@ C {lab_pin.sym} 920 -240 0 0 {name=l44 lab=dis}
 C {lab_pin.sym} 960 -210 0 1 {name=l45 lab=casc}
 C {lab_pin.sym} 960 -240 0 1 {name=l46 lab=vdd}
 T {capacitor bottom plate} 1200 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -440 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {wide: small cbot dip while the gate charges} 1270 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -440 0 0 {name=M12 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10u: cbot dips under 15 mV below vss while the gate charges and discharges} 1270 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 -470 0 1 {name=l47 lab=cbot}
 C {lab_pin.sym} 1220 -440 0 0 {name=l48 lab=hold}
 C {lab_pin.sym} 1260 -410 0 1 {name=l49 lab=vss}
@@ -195,3 +195,20 @@ C {sg13g2_pr/cap_cpara.sym} 400 -40 0 0 {name=CW4 model=cparasitic C=5f spicepre
 T {R1 and input route} 410 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -70 0 0 {name=l113 lab=vs}
 C {lab_pin.sym} 400 -10 0 0 {name=l114 lab=vss}
+T {edge loads: about 25 fF each keeps overlap kicks past the rails small} 0 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 40 180 0 0 {name=C4 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {casc: M11 turn-off kick} 20 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 40 150 0 0 {name=l115 lab=casc}
+C {lab_pin.sym} 40 210 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 180 180 0 0 {name=C5 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {track_e: kick from hold} 160 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 150 0 0 {name=l117 lab=track_e}
+C {lab_pin.sym} 180 210 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 320 180 0 0 {name=C6 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {dis: kick from track_e} 300 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 150 0 0 {name=l119 lab=dis}
+C {lab_pin.sym} 320 210 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 460 180 0 0 {name=C7 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {hold: kick from track_d} 440 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 150 0 0 {name=l121 lab=hold}
+C {lab_pin.sym} 460 210 0 0 {name=l122 lab=vss}

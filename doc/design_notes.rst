@@ -137,3 +137,39 @@ boosted gate for longer. A 3 um pair gave 0.375 LSB at ff_hot and 1.2779 V
 at tt (1.4042 V at ff_hot), and was kept. The 300 ohm Ron target no longer
 sets the switch, because the 8 kohm input resistor dominates the tracking
 time constant.
+
+3.7 Third attempt at the ff_hot stress
+--------------------------------------
+
+The sampler bench's ff_hot run (full signoff run of 2026-12-24, 3 um
+switch) gave 1.4042 V on M12: at the start of tracking the gate drew its
+charge from the bootstrap capacitor through M12, whose drain dipped about
+70 mV below ground while the hold signal rose about 20 mV above vdd. A listing of every
+terminal pair over that run then showed some twenty devices between 1.33 and
+1.39 V, all at the two sample edges: the cascode node rose 66 mV above vdd
+as M11 turned off, and the internal logic nodes (hold, track_e, dis) were
+kicked 35 to 57 mV past a rail through the overlap capacitance of the next
+inverter.
+
+The third attempt widened M12 from 4 to 10 um, slowed the fall of gctl with
+a 0.3/0.6 um M7 so that the gate charges over about 1 ns, and put a 4 x 4 um
+cap_cmim on casc, hold, track_e and dis. Loads on track_b and track_d as
+well delayed hold so far behind the turn-off of M13 and M14 that M8 charged
+the floating bottom plate through M6, and the switch's gate rose to 1.52 V
+over its source; those two loads were left out. Gating M8 from track_e
+instead of the sample edge made M8 fight M7 at the start of tracking and gave
+1.43 V; it was not kept. The sampler bench run with the kept cells (730 us,
+outside signoff) gave 1.2213 V at tt, 1.1743 V at ss_cold and 1.3514 V at
+ff_hot, with THD -82.7, -84.0 and -81.7 dBc and droop 0.017, 0.013 and
+0.074 LSB.
+
+The worst pair at ff_hot is now the switch itself at the hold edge (gate
+31 mV above vdd over a source at 0 V), followed by the logic inverters
+within 20 mV of it. At ff_hot the supply equals the limit, so each device
+that switches rail to rail sits at 1.32 V when settled and exceeds it by
+whatever its edge couples past a rail. Each load that damps one kick slows
+an edge that the phase order depends on, and another kick takes its place.
+The row stays on the pending list with this best figure after three
+recorded attempts; meeting it needs a control topology in which no node of
+the switch swings a full rail at ff_hot, for example logic on a supply held
+below vdda.
