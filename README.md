@@ -23,7 +23,48 @@ SystemVerilog controller runs the sixteen cycles of each conversion from the
 
 ## 1 Results
 
-RESULTS_TABLE
+All figures below come from one run: `.ci/run` on a clean clone of commit
+a5b6745, ending 2026-12-25 00:00 UTC, whose `signoff run
+signoff/devmono.toml` ended SIGNOFF OPEN. Every figure is from the
+schematic: no layout is drawn yet, so nothing is extracted. The corners are
+tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C).
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| main_tt, main_corners | dc code error from the fitted line | at most 1 LSB | 0.375 | 0.449 | 0.375 | met |
+| comp_noise | comparator input-referred noise, worst common mode from 0 to 0.5 V | at most 450 uV rms | 189.41 | 134.54 | 243.02 | met |
+| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, 30 mismatch samples | at most 1 mV | 0.222 | - | - | met (tt only, as locked) |
+| comp_resolve | clock edge to valid decision for a 0.5 mV input, worst common mode and sign | at most 150 ns | 10.19 | 21.11 | 6.71 | met |
+| sampler_thd | sampler THD, -1 dBFS near Nyquist | at most -66 dBc | -82.69 | -83.98 | -81.66 | met |
+| sampler_stress | largest gate-source or drain-source voltage in the sampler | at most 1.32 V | 1.2213 | 1.1743 | **1.3514** | unmet at ff_hot, pending |
+| power_analog | analog core power from vdda and vref | at most 10 uW | 0.6705 | - | - | met (tt only, as locked) |
+| power_logic | controller power from the routed flow | at most 10 uW | - | - | - | not built, pending |
+| sndr | SNDR on the model | at least 57 dB | - | - | - | not built, pending |
+| model_agreement | model against transistors | at most 1 LSB | - | - | - | not built, pending |
+| logic_bench, logic_reset | self-checking logic bench | 0 failures | - | - | - | not built, pending |
+| flow_* | controller flow DRC and slack | 0, at least 0 ns | - | - | - | not built, pending |
+| sndr_stretch, dnl_stretch | stretch rows | 59 dB, 0.5 LSB | - | - | - | not built, pending |
+
+Other figures that the same run printed:
+
+| Figure | Budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| sampler droop over the hold (LSB) | at most 0.25 at ff_hot | 0.017 | 0.013 | 0.074 |
+| dc first conversion after reset, error (LSB) | - | 0.269 | 0.443 | 0.269 |
+| dc gain error (%) | - | 1.986 | 1.892 | 1.986 |
+| dc offset (LSB) | - | -0.013 | -0.010 | -0.013 |
+| dc power (uW) | - | 0.6705 | 0.6587 | 0.8413 |
+| comparator preamplifier gain at common mode 0 V | at least 4 | 9.08 | 12.38 | 9.75 |
+| dc transient, ngspice analysis time (s) | - | 785 | 741 | 834 |
+
+The sampler stress row is unmet at ff_hot after three recorded attempts
+(devmono design notes, sections 3.5 and 3.7): at ff_hot the supply equals
+the limit, and the edges kick rail-to-rail control nodes 20 to 31 mV past a
+rail. The whole `.ci/run` took 1154 s of wall time on 8 cores. Inside
+that run the dc transient took 12 to 14 minutes at each corner while the
+other benches shared the cores. Run alone (`python3 -m benches.dc --corner ss_cold`,
+2026-12-25, 0.449 LSB) it took 10 min 1.5 s, just over the 10 minutes set
+for it; that miss is on the pending list as dc_run_time.
 
 ## 2 Set-up
 
