@@ -144,9 +144,9 @@ time constant.
 The sampler bench's ff_hot run (full signoff run of 2026-12-24, 3 um
 switch) gave 1.4042 V on M12: at the start of tracking the gate drew its
 charge from the bootstrap capacitor through M12, whose drain dipped about
-70 mV below ground while the hold signal rose about 20 mV above vdd. A listing of every
-terminal pair over that run then showed some twenty devices between 1.33 and
-1.39 V, all at the two sample edges: the cascode node rose 66 mV above vdd
+70 mV below ground while the hold signal rose about 20 mV above vdd. A
+listing of every terminal pair over that run then showed some twenty devices
+between 1.33 and 1.39 V, all at the two sample edges: the cascode node rose 66 mV above vdd
 as M11 turned off, and the internal logic nodes (hold, track_e, dis) were
 kicked 35 to 57 mV past a rail through the overlap capacitance of the next
 inverter.
@@ -173,3 +173,18 @@ The row stays on the pending list with this best figure after three
 recorded attempts; meeting it needs a control topology in which no node of
 the switch swings a full rail at ff_hot, for example logic on a supply held
 below vdda.
+
+4 Whole converter
+=================
+
+4.1 dc run time at ss_cold
+--------------------------
+
+The dc transient at ss_cold took 10 min 1.5 s run alone
+(``python3 -m benches.dc --corner ss_cold``, 2026-12-25), over the
+10 minutes set for it. On a 30 us cut of the ss_cold deck, raising the
+largest step from 20 to 50 ns or vntol to 10 uV saved nothing, ngspice's KLU
+solver was many times slower, and reltol 2e-4 saved 18% and 1e-3 half. With
+reltol 2e-4 in the whole run, ngspice stopped with 'timestep too small' at
+tt (106 us) and ss_cold (35 us), so the deck keeps the header's 1e-4, and
+the run time stays on the pending list.
