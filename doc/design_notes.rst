@@ -187,4 +187,7 @@ largest step from 20 to 50 ns or vntol to 10 uV saved nothing, ngspice's KLU
 solver was many times slower, and reltol 2e-4 saved 18% and 1e-3 half. With
 reltol 2e-4 in the whole run, ngspice stopped with 'timestep too small' at
 tt (106 us) and ss_cold (35 us), so the deck keeps the header's 1e-4, and
-the run time stays on the pending list.
+the run time stays on the pending list. In the CI run of a clean clone of
+cb70d47 (2026-12-25) the same deck took 7 min 6 s at ss_cold inside
+signoff (ngspice analysis time 424 s): the time follows the machine's load,
+so the row stays pending until the run keeps under 10 minutes with margin.

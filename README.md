@@ -64,7 +64,11 @@ rail. The whole `.ci/run` took 1154 s of wall time on 8 cores. Inside
 that run the dc transient took 12 to 14 minutes at each corner while the
 other benches shared the cores. Run alone (`python3 -m benches.dc --corner ss_cold`,
 2026-12-25, 0.449 LSB) it took 10 min 1.5 s, just over the 10 minutes set
-for it; that miss is on the pending list as dc_run_time.
+for it; that miss is on the pending list as dc_run_time. A later CI run,
+on a clean clone of cb70d47 (2026-12-25), took 698 s in all, and its dc
+transient at ss_cold took 7 min 6 s (ngspice analysis time 424 s); the
+time follows the machine's load, so the row stays pending until the run
+keeps under 10 minutes with margin.
 
 ## 2 Set-up
 
