@@ -5,12 +5,15 @@ PYTHON  ?= python3
 CONFIG  := signoff/devmono.toml
 CELLS   := sar_sampler sar_array sar_driver sar_comparator
 CORNERS := tt ss_cold ff_hot
+DRAWN   := sar_comparator sar_sampler
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python
 SEED    ?= 7
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists test tt corners mc signoff clean
+.PHONY: all netlists test tt corners mc signoff clean layout pex pex-sim rules pictures
 all: netlists build/ctrl/sar_ctrl.vvp
 
 -include benches/include/ctrl.mk
@@ -24,8 +27,26 @@ build/cells/%.spice: cells/%.sch cells/%.sym scripts/netlist_cells.py
 cells/sar_array.sch cells/sar_array.sym: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py
 
-cells/sar_comparator.sch: scripts/gen_comparator.py
-	$(PYTHON) scripts/gen_comparator.py
+# ---------------------------------------------------------------- layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 $(@D)/$*.magic.log; exit 1; }
+
+pex: layout netlists
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+pex-sim: layout netlists
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+
+rules: layout
+	$(PYTHON_EXE) scripts/layout_rules.py $(DRAWN:%=build/layout/%.gds)
+
+pictures: layout
+	@for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # ---------------------------------------------------------------- tests
 test: all ctrl-test

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=\{wp\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=\{2*wn\} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l1 lab=vref}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 lab=out}
@@ -18,5 +18,5 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=in}
 C {opin.sym} 200 0 0 0 {name=p2 lab=out}
 C {iopin.sym} 200 -50 0 0 {name=p3 lab=vref}
 C {iopin.sym} 200 50 0 0 {name=p4 lab=vss}
-T {wp: restores vref while tracking, twice wn} 40 -120 0 0 0.2 0.2 {}
+T {2 wn: restores vref while tracking, not sized for speed} 40 -120 0 0 0.2 0.2 {}
 T {wn: pulls the group to ground, sized per weight in sar_core} 40 80 0 0 0.2 0.2 {}

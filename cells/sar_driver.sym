@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wn=@wn wp=@wp"
-template="name=x1 wn=0.3u wp=0.6u"
+format="@name @pinlist @symname wn=@wn"
+template="name=x1 wn=0.3u"
 }
 V {}
 S {}

@@ -8,8 +8,9 @@ T {sar_sampler: bootstrapped NMOS sampling switch} -400 -560 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -480 0 0 {name=p1 lab=vin}
 C {iopin.sym} -400 -440 0 0 {name=p2 lab=top}
 C {ipin.sym} -400 -400 0 0 {name=p3 lab=sample}
-C {iopin.sym} -400 -360 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -320 0 0 {name=p5 lab=vss}
+C {iopin.sym} -400 -360 0 0 {name=p4 lab=vref}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=vdda}
+C {iopin.sym} -400 -280 0 0 {name=p6 lab=vss}
 T {input series resistor and its capacitor} -240 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} -200 -440 0 0 {name=R1 w=1e-6 l=30.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {8 kohm: bounds Vgs for a 50 ohm pin step} -170 -460 0 0 0.2 0.2 {}
@@ -39,7 +40,7 @@ C {lab_pin.sym} 340 -370 0 0 {name=l13 lab=boost}
 C {lab_pin.sym} 340 -310 0 0 {name=l14 lab=cbot}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -440 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {recharges C1 over the hold, well on boost} 370 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 360 -470 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 360 -470 0 1 {name=l15 lab=vref}
 C {lab_pin.sym} 320 -440 0 0 {name=l16 lab=gate}
 C {lab_pin.sym} 360 -410 0 1 {name=l17 lab=boost}
 C {lab_pin.sym} 360 -440 0 1 {name=l18 lab=boost}
@@ -64,15 +65,15 @@ C {lab_pin.sym} 660 -210 0 1 {name=l29 lab=cbot}
 C {lab_pin.sym} 660 -240 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -140 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weaker than M6: gctl follows cbot until the gate falls} 670 -160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 660 -170 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 660 -170 0 1 {name=l31 lab=vref}
 C {lab_pin.sym} 620 -140 0 0 {name=l32 lab=sample_rc}
 C {lab_pin.sym} 660 -110 0 1 {name=l33 lab=gctl}
-C {lab_pin.sym} 660 -140 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 660 -140 0 1 {name=l34 lab=vdda}
 T {gate discharge} 900 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -440 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode, wide for a stiff casc node} 970 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 -470 0 1 {name=l35 lab=gate}
-C {lab_pin.sym} 920 -440 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 920 -440 0 0 {name=l36 lab=vref}
 C {lab_pin.sym} 960 -410 0 1 {name=l37 lab=casc}
 C {lab_pin.sym} 960 -440 0 1 {name=l38 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -340 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -83,10 +84,10 @@ C {lab_pin.sym} 960 -310 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 960 -340 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 -240 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {holds casc at vdd while tracking} 970 -260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 960 -270 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 960 -270 0 1 {name=l43 lab=vref}
 C {lab_pin.sym} 920 -240 0 0 {name=l44 lab=dis}
 C {lab_pin.sym} 960 -210 0 1 {name=l45 lab=casc}
-C {lab_pin.sym} 960 -240 0 1 {name=l46 lab=vdd}
+C {lab_pin.sym} 960 -240 0 1 {name=l46 lab=vref}
 T {capacitor bottom plate} 1200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -440 0 0 {name=M12 l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {10u: cbot dips under 15 mV below vss while the gate charges and discharges} 1270 -460 0 0 0.2 0.2 {}
@@ -105,14 +106,14 @@ T {passes the upper half of the range} 1270 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 -270 0 1 {name=l55 lab=vs}
 C {lab_pin.sym} 1220 -240 0 0 {name=l56 lab=track_b}
 C {lab_pin.sym} 1260 -210 0 1 {name=l57 lab=cbot}
-C {lab_pin.sym} 1260 -240 0 1 {name=l58 lab=vdd}
+C {lab_pin.sym} 1260 -240 0 1 {name=l58 lab=vdda}
 T {sample edge shaping and phases} 1500 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -440 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {track_b drives M14} 1570 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1560 -470 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1560 -470 0 1 {name=l59 lab=vref}
 C {lab_pin.sym} 1520 -440 0 0 {name=l60 lab=sample_rc}
 C {lab_pin.sym} 1560 -410 0 1 {name=l61 lab=track_b}
-C {lab_pin.sym} 1560 -440 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 1560 -440 0 1 {name=l62 lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -340 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 -370 0 1 {name=l63 lab=track_b}
 C {lab_pin.sym} 1520 -340 0 0 {name=l64 lab=sample_rc}
@@ -120,10 +121,10 @@ C {lab_pin.sym} 1560 -310 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1560 -340 0 1 {name=l66 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -240 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {two stages delay hold past track_b} 1570 -260 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1560 -270 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 1560 -270 0 1 {name=l67 lab=vref}
 C {lab_pin.sym} 1520 -240 0 0 {name=l68 lab=track_b}
 C {lab_pin.sym} 1560 -210 0 1 {name=l69 lab=track_d}
-C {lab_pin.sym} 1560 -240 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} 1560 -240 0 1 {name=l70 lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -140 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 -170 0 1 {name=l71 lab=track_d}
 C {lab_pin.sym} 1520 -140 0 0 {name=l72 lab=track_b}
@@ -131,10 +132,10 @@ C {lab_pin.sym} 1560 -110 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1560 -140 0 1 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -40 0 0 {name=M19 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {drives M12 and M21, M22} 1570 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1560 -70 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 1560 -70 0 1 {name=l75 lab=vref}
 C {lab_pin.sym} 1520 -40 0 0 {name=l76 lab=track_d}
 C {lab_pin.sym} 1560 -10 0 1 {name=l77 lab=hold}
-C {lab_pin.sym} 1560 -40 0 1 {name=l78 lab=vdd}
+C {lab_pin.sym} 1560 -40 0 1 {name=l78 lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 60 0 0 {name=M20 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {slow fall: M12 stays on until the gate is charged} 1570 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 30 0 1 {name=l79 lab=hold}
@@ -143,10 +144,10 @@ C {lab_pin.sym} 1560 90 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1560 60 0 1 {name=l82 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 160 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {hold delayed for the discharge} 1570 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1560 130 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 1560 130 0 1 {name=l83 lab=vref}
 C {lab_pin.sym} 1520 160 0 0 {name=l84 lab=hold}
 C {lab_pin.sym} 1560 190 0 1 {name=l85 lab=track_e}
-C {lab_pin.sym} 1560 160 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 1560 160 0 1 {name=l86 lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 260 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 230 0 1 {name=l87 lab=track_e}
 C {lab_pin.sym} 1520 260 0 0 {name=l88 lab=hold}
@@ -154,10 +155,10 @@ C {lab_pin.sym} 1560 290 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1560 260 0 1 {name=l90 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 360 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {dis rises after hold, falls with track_d} 1570 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1560 330 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 1560 330 0 1 {name=l91 lab=vref}
 C {lab_pin.sym} 1520 360 0 0 {name=l92 lab=track_e}
 C {lab_pin.sym} 1560 390 0 1 {name=l93 lab=dis}
-C {lab_pin.sym} 1560 360 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 1560 360 0 1 {name=l94 lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 460 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {outruns M23 until track_e rises} 1570 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 430 0 1 {name=l95 lab=dis}

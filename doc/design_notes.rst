@@ -191,3 +191,19 @@ the run time stays on the pending list. In the CI run of a clean clone of
 cb70d47 (2026-12-25) the same deck took 7 min 6 s at ss_cold inside
 signoff (ngspice analysis time 424 s): the time follows the machine's load,
 so the row stays pending until the run keeps under 10 minutes with margin.
+
+5 Bottom-plate driver
+=====================
+
+5.1 Settling taken at the first crossing
+----------------------------------------
+
+The driver bench printed a settling time of 2.5 ns at tt for the MSB group,
+too short for an MSB group time constant of about 2 ns. The top plate
+undershoots by about 75 mV, because its fall kicks the other bottom plates
+below vref through their groups and their small drivers pull them back. The
+measure looked only for the last fall through the upper edge of the 0.5 LSB
+band, which the undershoot passes early. The bench now takes the last
+crossing of either edge of the band around the value 1 us later, which gives
+20.6 ns at tt and 27.4 ns at ss_cold (``signoff sim signoff/devmono.toml
+driver``, 2026-12-25), against the 150 ns that the row driver_settle allows.
