@@ -7,14 +7,14 @@ CELLS   := sar_sampler sar_array sar_driver sar_comparator
 CORNERS := tt ss_cold ff_hot
 DRAWN   := sar_comparator sar_sampler
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python
+export PYTHON_EXE ?= /opt/eda/bin/python
 SEED    ?= 7
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists test tt corners mc signoff clean layout pex pex-sim rules pictures
-all: netlists build/ctrl/sar_ctrl.vvp
+.PHONY: all netlists test tt corners mc crossings signoff clean layout pex pex-sim rules pictures
+all: netlists layout build/ctrl/sar_ctrl.vvp
 
 -include benches/include/ctrl.mk
 
@@ -53,14 +53,18 @@ test: all ctrl-test
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- sixteen-input test
-tt: all
+tt: all pex
 	$(PYTHON) -m benches.dc --corner tt
 
-corners: all
+corners: all pex
 	@for corner in $(CORNERS); do $(PYTHON) -m benches.dc --corner $$corner || exit 1; done
 
-mc: all
+mc: all pex
 	$(PYTHON) -m benches.dc --corner tt --seed $(SEED)
+
+# ---------------------------------------------------------------- crossings, outside CI
+crossings: all pex
+	$(PYTHON) scripts/crossings.py
 
 # ---------------------------------------------------------------- sign-off
 signoff: all

@@ -13,7 +13,9 @@ comp_noise: sar_comparator input-referred noise estimate from .noise
 * ground by clock feedthrough and only then integrate, so the shorter window is
 * the conservative one.  The operating point holds the clock high, the
 * preamplifier outputs at half their firing level and the latch nodes at vdd,
-* all through 1 milliohm from sources whose currents are sensed.  The input-referred
+* all through 1 milliohm from sources whose currents are sensed.  outp is held
+* at vdd the same way, because with both SR inputs high the operating point
+* otherwise rests on the SR latch's metastable point.  The input-referred
 * density is the differential output current noise over the transconductance
 * from a series source at inp.  The latch is treated the same way, with its
 * inputs held at the firing level, its nodes at 0.75 vdd, and its window from
@@ -58,10 +60,19 @@ vhlp  holdlp 0 dc {vlhold}
 vhln  holdln 0 dc {vlhold}
 rhlp  holdlp xdut.lp {rhold}
 rhln  holdln xdut.ln {rhold}
+vhop  holdop 0 dc {hold*vdd}
+rhop  holdop outp {rhold}
 hdp   sensedp 0 vhdp 1
 hdn   dsense sensedp vhdn -1
 hlp   senselp 0 vhlp 1
 hln   lsense senselp vhln -1
+
+* ---------------------------------------------------------------- power-up state
+* At t = 0 the supplies are at 0 V while the inputs already sit at the common
+* mode, so the preamplifier's inner nodes connect only through devices that are
+* off.  They start discharged, as after power-down; left free they have no DC
+* solution and ngspice falls back to its transient operating point.
+.ic v(xdut.din)=0 v(xdut.dip)=0 v(xdut.tail)=0 v(xdut.t1)=0 v(xdut.t2)=0
 
 .control
 set failed = 0

@@ -35,6 +35,13 @@ xdut  inp inn clk outp outn vdd 0 sar_comparator
 xlp   loadp outp vdd 0 sg13g2_buf_2
 xln   loadn outn vdd 0 sg13g2_buf_2
 
+* ---------------------------------------------------------------- power-up state
+* At t = 0 the supplies are at 0 V while the inputs already sit at the common
+* mode, so the preamplifier's inner nodes connect only through devices that are
+* off.  They start discharged, as after power-down; left free they have no DC
+* solution and ngspice falls back to its transient operating point.
+.ic v(xdut.din)=0 v(xdut.dip)=0 v(xdut.tail)=0 v(xdut.t1)=0 v(xdut.t2)=0
+
 .control
 set failed = 0
 setplot const

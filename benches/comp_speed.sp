@@ -37,6 +37,13 @@ xdut  inp inn clk outp outn vdd 0 sar_comparator
 xlp   loadp outp vdd 0 sg13g2_buf_2
 xln   loadn outn vdd 0 sg13g2_buf_2
 
+* ---------------------------------------------------------------- power-up state
+* At t = 0 the supplies are at 0 V while the inputs already sit at the common
+* mode, so the preamplifier's inner nodes connect only through devices that are
+* off.  They start discharged, as after power-down; left free they have no DC
+* solution and ngspice falls back to its transient operating point.
+.ic v(xdut.din)=0 v(xdut.dip)=0 v(xdut.tail)=0 v(xdut.t1)=0 v(xdut.t2)=0
+
 .control
 set failed = 0
 setplot const
@@ -55,7 +62,7 @@ foreach label 0 125 500
     let supply = 2*half
 
     * first decision must have set the opposite state
-    let before = -1
+    let before = -9
     if $sign = 1
       meas tran before find v(outp) at=590n
     else
@@ -77,7 +84,7 @@ foreach label 0 125 500
 
     let resolve = (done - edge)*1e9
     let energy  = -charge*supply*1e15
-    let good = (before ge 0) and (before lt half) and (edge gt 0) and (done gt edge) and right
+    let good = (before gt -1) and (before lt half) and (edge gt 0) and (done gt edge) and right
     set good = "$&good"
     set resolve = "$&resolve"
     set energy = "$&energy"

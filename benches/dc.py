@@ -11,6 +11,7 @@ by make with the same variables.
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -73,7 +74,8 @@ def input_pwl(vd_list: list[float], start: float) -> tuple[str, str]:
     return as_text(points_p), as_text(points_n)
 
 
-def deck(header: str, netlist: str, vdd: float, vref: float, vd_list: list[float]) -> tuple[str, float]:
+def deck(header: str, netlist: str, vdd: float, vref: float, vd_list: list[float],
+         core: Path = ROOT / "netlist" / "sar_core.spice", duty: float = 0.5) -> tuple[str, float]:
     release = RESET_CYCLES * CYCLE + 0.5 * CYCLE
     start = (RESET_CYCLES + SYNC_EDGES) * CYCLE
     stop = start + len(vd_list) * CONVERSION + 2 * CYCLE
@@ -85,7 +87,7 @@ def deck(header: str, netlist: str, vdd: float, vref: float, vd_list: list[float
     text = f"""dc bench: devmono sixteen-input test
 .include {header}
 .include {netlist}
-.include {ROOT}/netlist/sar_core.spice
+.include {core}
 .include sar_ctrl.spice
 .param vdd={vdd} vref={vref}
 
@@ -110,7 +112,7 @@ rinp vinp_src vinp {SOURCE_OHMS:g}
 rinn vinn_src vinn {SOURCE_OHMS:g}
 
 * ---------------------------------------------------------------- clock and reset
-vclk_src clk_src 0 pulse(0 {vdd} 0 2n 2n {CYCLE / 2 - 2e-9:.4e} {CYCLE:.4e})
+vclk_src clk_src 0 pulse(0 {vdd} 0 2n 2n {duty * CYCLE - 2e-9:.4e} {CYCLE:.4e})
 rclk clk_src clk 50
 vrst_src rst_src 0 pwl(0 0 {release:.4e} 0 {release + 2e-9:.4e} {vdd})
 rrst rst_src rst_n 50
@@ -147,7 +149,23 @@ def spiceinit(folder: Path) -> None:
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def standalone(corner_name: str, seed: int | None) -> None:
+def cell_netlists() -> list[Path]:
+    """Netlists of the leaf cells as signoff simulates them: extracted where a cell is drawn."""
+    config = tomllib.loads((ROOT / "signoff" / "devmono.toml").read_text())
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    paths = []
+    for cell in config["library"]["cells"]:
+        if cell in drawn:
+            path = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not path.exists():
+                raise SystemExit(f"dc: {cell} is drawn but {path.relative_to(ROOT)} is missing; run make pex first")
+        else:
+            path = ROOT / "build" / "cells" / f"{cell}.spice"
+        paths.append(path)
+    return paths
+
+
+def standalone(corner_name: str, seed: int | None, variant: str = "") -> None:
     """Set up the SIGNOFF_* variables for a run outside signoff (make tt, corners, mc)."""
     limits = tomllib.loads((ROOT / "signoff" / "devmono.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
@@ -168,11 +186,10 @@ def standalone(corner_name: str, seed: int | None) -> None:
         f".option seed={seed if seed is not None else 1} reltol=1e-4 method=gear",
         f".temp {corner['temp']}",
     ]
-    folder = ROOT / "build" / "dc" / (corner_name + (f"_seed{seed}" if seed is not None else ""))
+    folder = ROOT / "build" / "dc" / (corner_name + (f"_seed{seed}" if seed is not None else "") + variant)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    cells = ["sar_sampler", "sar_array", "sar_driver", "sar_comparator"]
-    (folder / "cells.spice").write_text("".join((ROOT / "build" / "cells" / f"{cell}.spice").read_text() for cell in cells))
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in cell_netlists()))
     os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=str(corner["vdd"]),
                       SIGNOFF_VREF=str(corner["params"]["vref"]))
@@ -196,13 +213,45 @@ def cosim_hookup(folder: Path) -> None:
     (folder / "sar_ctrl.spice").write_text(text)
 
 
+def drop_unit(folder: Path, netlist: str) -> tuple[Path, Path, str]:
+    """Copy the cells and the core into the run folder with one unit gone from the p array's 256-unit group."""
+    cells = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+sar_array\s.*?^\.ends\b[^\n]*", cells, re.M | re.S | re.I)
+    if not found:
+        raise SystemExit("dc: no sar_array subcircuit in the netlist")
+    array = found.group(0)
+    units = re.findall(r"^x\S*\s+top\s+bot8\s+cap_cmim\b.*$", array, re.M | re.I)
+    if len(units) != 256:
+        raise SystemExit(f"dc: {len(units)} units on bot8 of sar_array, expected 256")
+    removed = units[0].split()[0]
+    short = array.replace(units[0] + "\n", "", 1)
+    short = re.sub(r"^(\.subckt\s+)sar_array\b", r"\1sar_array_missing_unit", short, count=1, flags=re.I)
+    short = re.sub(r"^(\.ends\s+)sar_array\b", r"\1sar_array_missing_unit", short, flags=re.I | re.M)
+    cells_copy = folder / "cells_missing_unit.spice"
+    cells_copy.write_text(cells + "\n" + short + "\n")
+
+    core = (ROOT / "netlist" / "sar_core.spice").read_text()
+    core, count = re.subn(r"^(xarray_p\s.*\s)sar_array\s*$", r"\1sar_array_missing_unit", core, flags=re.M | re.I)
+    if count != 1:
+        raise SystemExit("dc: no single xarray_p instance of sar_array in sar_core.spice")
+    core_copy = folder / "sar_core_missing_unit.spice"
+    core_copy.write_text(core)
+    return cells_copy, core_copy, f"xcore.xarray_p.{removed.lower()}"
+
+
 def main() -> int:
     parser = argparse.ArgumentParser(description="sixteen-input test of the whole converter")
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     parser.add_argument("--seed", type=int, help="with --corner: mismatch models with this seed")
+    parser.add_argument("--duty", type=float, default=0.5, help="clock high fraction (default 0.5)")
+    parser.add_argument("--missing-unit", action="store_true",
+                        help="run with one unit capacitor removed from the p array's 256-unit group")
     args = parser.parse_args()
+    if not 0.3 <= args.duty <= 0.7:
+        parser.error("--duty must lie between 0.3 and 0.7")
     if args.corner:
-        standalone(args.corner, args.seed)
+        variant = (f"_duty{round(args.duty * 100)}" if args.duty != 0.5 else "") + ("_missing_unit" if args.missing_unit else "")
+        standalone(args.corner, args.seed, variant)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -212,7 +261,13 @@ def main() -> int:
     ideal = [first] + table
     vd_list = [codes.code_centre(code, vref) for code in ideal]
 
-    text, start = deck(header, netlist, vdd, vref, vd_list)
+    core = ROOT / "netlist" / "sar_core.spice"
+    if args.missing_unit:
+        cells_copy, core, removed = drop_unit(folder, netlist)
+        netlist = str(cells_copy)
+        print(f"missing unit: {removed} removed from the 256-unit group of the p array")
+
+    text, start = deck(header, netlist, vdd, vref, vd_list, core, args.duty)
     (folder / "dc.sp").write_text(text)
     cosim_hookup(folder)
     spiceinit(folder)

@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * sampler.sp: sampler stress, distortion and hold droop
 * ----------------------------------------------------------------------------
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param tconv  = 10u
 .param tcycle = 625n
@@ -15,21 +15,25 @@
 * ---------------------------------------------------------------- supplies
 vdda   vdda   0 pwl(0 0 1u {vdd})
 vddd   vddd   0 pwl(0 0 1u {vdd})
-vrsrc  vrsrc  0 pwl(0 0 1u {vref})
+* vref is held at 0 V for 5 us after vdda and vddd are up
+vrsrc  vrsrc  0 pwl(0 0 6u 0 7u {vref})
 rrsrc  vrsrc  vrb   10
 cboard vrb    vrc   100n
 rboard vrc    0     0.1
 lbond  vrb    vrl   2n
 rbond  vrl    vref  1
 xcdec  vref   0     cap_cmim w=115e-6 l=115e-6 m=1
+vsensep vref vrefp 0
+vsensen vref vrefn 0
 
 * ---------------------------------------------------------------- sample clock
 vsmp  smpraw 0 pulse(0 {vdd} 0 2n 2n {ttrack - 2n} {tconv})
 rsmp  smpraw smpin 50
-xbsmp smp smpin vddd 0 sg13g2_buf_2
+xbsmp clock smpin vddd 0 sg13g2_buf_2
+xshift smp clock vref 0 sg13g2_buf_2
 
 * ---------------------------------------------------------------- inputs
-* conversion 0 power-up, 1 and 2 DC, 3-6 full scale, 7 step from 50 ohm,
+* conversion 0 power-up with vref late, 1 and 2 DC, 3-6 full scale, 7 step from 50 ohm,
 * 8-71 sine at -1 dBFS, 72 full-scale hold; levels change mid-hold.
 vpdc pdc 0 pwl(0 0  7u 0  7.1u 1  17u 1  17.1u 0  27u 0  27.1u 0.5  67u 0.5  67.1u 0
 +              71u 0  71.001u 1  77u 1  77.1u 0.5  717u 0.5  717.1u 1)
@@ -55,8 +59,8 @@ rstn stnr stn 49
 .model sw50 sw vt=0.5 vh=0 ron=1 roff=1e12
 
 * ---------------------------------------------------------------- samplers and arrays
-xsp pinp topp smp vdda 0 sar_sampler
-xsn pinn topn smp vdda 0 sar_sampler
+xsp pinp topp smp vrefp vdda 0 sar_sampler
+xsn pinn topn smp vrefn vdda 0 sar_sampler
 xap bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 topp vref 0 sar_array
 xan bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 topn vref 0 sar_array
 xcwp topp 0 cparasitic C=250f
@@ -94,46 +98,51 @@ xbn2 in2 dn vddd 0 sg13g2_buf_2
 xbn1 in1 dn vddd 0 sg13g2_buf_2
 xbn0 in0 dn vddd 0 sg13g2_buf_2
 
-xdp8 ip8 bp8 vref 0 sar_driver wn=4u   wp=8u
-xdp7 ip7 bp7 vref 0 sar_driver wn=2u   wp=4u
-xdp6 ip6 bp6 vref 0 sar_driver wn=1u   wp=2u
-xdp5 ip5 bp5 vref 0 sar_driver wn=0.5u wp=1u
-xdp4 ip4 bp4 vref 0 sar_driver wn=0.3u wp=0.6u
-xdp3 ip3 bp3 vref 0 sar_driver wn=0.3u wp=0.6u
-xdp2 ip2 bp2 vref 0 sar_driver wn=0.3u wp=0.6u
-xdp1 ip1 bp1 vref 0 sar_driver wn=0.3u wp=0.6u
-xdp0 ip0 bp0 vref 0 sar_driver wn=0.3u wp=0.6u
-xdn8 in8 bn8 vref 0 sar_driver wn=4u   wp=8u
-xdn7 in7 bn7 vref 0 sar_driver wn=2u   wp=4u
-xdn6 in6 bn6 vref 0 sar_driver wn=1u   wp=2u
-xdn5 in5 bn5 vref 0 sar_driver wn=0.5u wp=1u
-xdn4 in4 bn4 vref 0 sar_driver wn=0.3u wp=0.6u
-xdn3 in3 bn3 vref 0 sar_driver wn=0.3u wp=0.6u
-xdn2 in2 bn2 vref 0 sar_driver wn=0.3u wp=0.6u
-xdn1 in1 bn1 vref 0 sar_driver wn=0.3u wp=0.6u
-xdn0 in0 bn0 vref 0 sar_driver wn=0.3u wp=0.6u
+xdp8 ip8 bp8 vref 0 sar_driver wn=1.0u
+xdp7 ip7 bp7 vref 0 sar_driver wn=0.5u
+xdp6 ip6 bp6 vref 0 sar_driver wn=0.3u
+xdp5 ip5 bp5 vref 0 sar_driver wn=0.15u
+xdp4 ip4 bp4 vref 0 sar_driver wn=0.15u
+xdp3 ip3 bp3 vref 0 sar_driver wn=0.15u
+xdp2 ip2 bp2 vref 0 sar_driver wn=0.15u
+xdp1 ip1 bp1 vref 0 sar_driver wn=0.15u
+xdp0 ip0 bp0 vref 0 sar_driver wn=0.15u
+xdn8 in8 bn8 vref 0 sar_driver wn=1.0u
+xdn7 in7 bn7 vref 0 sar_driver wn=0.5u
+xdn6 in6 bn6 vref 0 sar_driver wn=0.3u
+xdn5 in5 bn5 vref 0 sar_driver wn=0.15u
+xdn4 in4 bn4 vref 0 sar_driver wn=0.15u
+xdn3 in3 bn3 vref 0 sar_driver wn=0.15u
+xdn2 in2 bn2 vref 0 sar_driver wn=0.15u
+xdn1 in1 bn1 vref 0 sar_driver wn=0.15u
+xdn0 in0 bn0 vref 0 sar_driver wn=0.15u
 
 * ---------------------------------------------------------------- run
 .control
 set num_threads=1
 shell rm -f sampler_nodes.txt
-save v(smp) v(vdda) i(vdda) v(pinp) v(pinn) v(topp) v(topn)
-+ v(xsp.vs) v(xsp.mid) v(xsp.gate) v(xsp.boost) v(xsp.cbot) v(xsp.gctl) v(xsp.casc)
+save v(clock) v(smp) v(vref) v(vdda) i(vsensep) i(vsensen) i(vdda) v(pinp) v(pinn) v(topp) v(topn)
++ v(xsp.vs) v(xsp.upper) v(xsp.mid) v(xsp.gate) v(xsp.boost) v(xsp.cbot) v(xsp.gctl) v(xsp.casc)
 + v(xsp.sample_rc) v(xsp.track_b) v(xsp.track_d) v(xsp.hold) v(xsp.track_e) v(xsp.dis)
-+ v(xsn.vs) v(xsn.mid) v(xsn.gate) v(xsn.boost) v(xsn.cbot) v(xsn.gctl) v(xsn.casc)
++ v(xsn.vs) v(xsn.upper) v(xsn.mid) v(xsn.gate) v(xsn.boost) v(xsn.cbot) v(xsn.gctl) v(xsn.casc)
 + v(xsn.sample_rc) v(xsn.track_b) v(xsn.track_d) v(xsn.hold) v(xsn.track_e) v(xsn.dis)
 tran 2n 730u 0 20n
-
+let clock = v(clock)
 let sample = v(smp)
-let vdd = v(vdda)
+let vref = v(vref)
+let vdda = v(vdda)
+let vdda_supply = i(vdda)
 let vss = v(smp) - v(smp)
-let supply = i(vdda)
+let vref_pin_p = i(vsensep)
+let vref_pin_n = i(vsensen)
 let vin_p = v(pinp)
 let vin_n = v(pinn)
 let top_p = v(topp)
 let top_n = v(topn)
 let vs_p = v(xsp.vs)
 let vs_n = v(xsn.vs)
+let upper_p = v(xsp.upper)
+let upper_n = v(xsn.upper)
 let mid_p = v(xsp.mid)
 let mid_n = v(xsn.mid)
 let gate_p = v(xsp.gate)
@@ -161,8 +170,8 @@ let dis_n = v(xsn.dis)
 
 set wr_singlescale
 set wr_vecnames
-wrdata sampler_nodes.txt sample vdd vss supply vin_p vin_n top_p top_n vs_p vs_n mid_p mid_n
-+ gate_p gate_n boost_p boost_n cbot_p cbot_n gctl_p gctl_n casc_p casc_n
+wrdata sampler_nodes.txt clock sample vref vdda vdda_supply vss vref_pin_p vref_pin_n vin_p vin_n top_p top_n
++ vs_p vs_n upper_p upper_n mid_p mid_n gate_p gate_n boost_p boost_n cbot_p cbot_n gctl_p gctl_n casc_p casc_n
 + sample_rc_p sample_rc_n track_b_p track_b_n track_d_p track_d_n hold_p hold_n
 + track_e_p track_e_n dis_p dis_n
 echo "sampler: wrote sampler_nodes.txt"

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sar_sampler: bootstrapped NMOS sampling switch} -400 -560 0 0 0.4 0.4 {}
+T {sar_sampler: bootstrapped NMOS sampling switch, run from vref} -400 -560 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -480 0 0 {name=p1 lab=vin}
 C {iopin.sym} -400 -440 0 0 {name=p2 lab=top}
 C {ipin.sym} -400 -400 0 0 {name=p3 lab=sample}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 20 -340 0 0 {name=l10 lab=gate}
 C {lab_pin.sym} 60 -310 0 1 {name=l11 lab=top}
 C {lab_pin.sym} 60 -340 0 1 {name=l12 lab=vss}
 T {bootstrap capacitor and its charger} 300 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 340 -340 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {600 fF: 10x gate node} 370 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 340 -340 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+T {940 fF: over 10x the gate node, boost at least 0.9 vref after layout} 370 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 -370 0 0 {name=l13 lab=boost}
 C {lab_pin.sym} 340 -310 0 0 {name=l14 lab=cbot}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -440 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharges C1 over the hold, well on boost} 370 -460 0 0 0.2 0.2 {}
+T {recharges C1 from vref over the hold, well on boost} 370 -460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 -470 0 1 {name=l15 lab=vref}
 C {lab_pin.sym} 320 -440 0 0 {name=l16 lab=gate}
 C {lab_pin.sym} 360 -410 0 1 {name=l17 lab=boost}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 620 -240 0 0 {name=l28 lab=sample_rc}
 C {lab_pin.sym} 660 -210 0 1 {name=l29 lab=cbot}
 C {lab_pin.sym} 660 -240 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -140 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weaker than M6: gctl follows cbot until the gate falls} 670 -160 0 0 0.2 0.2 {}
+T {weaker than M6: gctl follows cbot until the gate falls; gctl follows the input, so the well is on vdda} 670 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 -170 0 1 {name=l31 lab=vref}
 C {lab_pin.sym} 620 -140 0 0 {name=l32 lab=sample_rc}
 C {lab_pin.sym} 660 -110 0 1 {name=l33 lab=gctl}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 920 -340 0 0 {name=l40 lab=dis}
 C {lab_pin.sym} 960 -310 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 960 -340 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 -240 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {holds casc at vdd while tracking} 970 -260 0 0 0.2 0.2 {}
+T {holds casc at vref while tracking} 970 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 -270 0 1 {name=l43 lab=vref}
 C {lab_pin.sym} 920 -240 0 0 {name=l44 lab=dis}
 C {lab_pin.sym} 960 -210 0 1 {name=l45 lab=casc}
@@ -102,11 +102,17 @@ C {lab_pin.sym} 1220 -340 0 0 {name=l52 lab=sample_rc}
 C {lab_pin.sym} 1260 -310 0 1 {name=l53 lab=cbot}
 C {lab_pin.sym} 1260 -340 0 1 {name=l54 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -240 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {passes the upper half of the range} 1270 -260 0 0 0.2 0.2 {}
+T {passes the upper half of the range; well on vdda, so a late vref never forward-biases it} 1270 -260 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 -270 0 1 {name=l55 lab=vs}
 C {lab_pin.sym} 1220 -240 0 0 {name=l56 lab=track_b}
-C {lab_pin.sym} 1260 -210 0 1 {name=l57 lab=cbot}
+C {lab_pin.sym} 1260 -210 0 1 {name=l57 lab=upper}
 C {lab_pin.sym} 1260 -240 0 1 {name=l58 lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -140 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated by boost: off while vref is absent, ties upper to cbot in hold} 1270 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 -170 0 1 {name=l123 lab=upper}
+C {lab_pin.sym} 1220 -140 0 0 {name=l124 lab=boost}
+C {lab_pin.sym} 1260 -110 0 1 {name=l125 lab=cbot}
+C {lab_pin.sym} 1260 -140 0 1 {name=l126 lab=vss}
 T {sample edge shaping and phases} 1500 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -440 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {track_b drives M14} 1570 -460 0 0 0.2 0.2 {}
@@ -179,23 +185,6 @@ C {sg13g2_pr/cap_cmim.sym} 1800 -340 0 0 {name=C2 model=cap_cmim w=5e-6 l=5e-6 m
 T {slows the edge so overlap kicks stay small} 1830 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 -370 0 0 {name=l105 lab=sample_rc}
 C {lab_pin.sym} 1800 -310 0 0 {name=l106 lab=vss}
-T {estimated wire loads} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 40 -40 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-T {gate route} 50 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 40 -70 0 0 {name=l107 lab=gate}
-C {lab_pin.sym} 40 -10 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 -40 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-T {n-well of M4, M5 and route} 170 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 160 -70 0 0 {name=l109 lab=boost}
-C {lab_pin.sym} 160 -10 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 280 -40 0 0 {name=CW3 model=cparasitic C=6f spiceprefix=X}
-T {C1 bottom plate to substrate} 290 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 -70 0 0 {name=l111 lab=cbot}
-C {lab_pin.sym} 280 -10 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 -40 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-T {R1 and input route} 410 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 -70 0 0 {name=l113 lab=vs}
-C {lab_pin.sym} 400 -10 0 0 {name=l114 lab=vss}
 T {edge loads: about 25 fF each keeps overlap kicks past the rails small} 0 80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 40 180 0 0 {name=C4 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 T {casc: M11 turn-off kick} 20 130 0 0 0.2 0.2 {}

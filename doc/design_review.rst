@@ -130,3 +130,50 @@ and was fixed in the sampler.
        its bootstrap capacitor (3 kohm still gave 1.345 V).
      - The sampler bench steps one input from 50 ohm during tracking and
        prints that segment's stress on its own; row sampler_stress.
+
+4 Review of the samplers on vref
+================================
+
+The first cut missed sampler_stress at ff_hot only, because there vdda
+equals the 1.32 V limit and every device switched rail to rail on it exceeds
+the limit by its edge kick. The plan moved the bootstrap charge and the
+phase logic of both samplers onto vref. That change was reviewed by hand
+against the netlist, and the cases below were fixed before the new sampler
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A sample receiver inside the sampler, made of an NMOS pass device
+       gated from vref and a PMOS keeper, lifts its node only to vref less a
+       threshold (0.45 to 0.50 V at ss_cold). That is the next inverter's
+       trip point, so the track edge can be delayed without bound.
+     - high
+     - A kit standard cell (sg13g2_buf_2) powered from vref in sar_core
+       shifts sample from the vddd level to the vref level, so the samplers
+       receive 0 to 1.0 V.
+     - The sampler benches print the track-edge delay at every corner; dc
+       at ss_cold.
+   * - C2
+     - With vref late or absent while vdda, the inputs and the controller
+       are up, an input-side PMOS whose well sits on vref is forward-biased
+       from the input through the rppd, about 50 uA per side into vref and
+       the substrate.
+     - medium
+     - Every PMOS with a terminal on the input side keeps its well on vdda.
+     - The sampler benches hold vref at 0 V for 5 us after the supplies are
+       up and print the current into vref; sampler_stress over that stretch.
+   * - C3
+     - The plan still quoted a tracking time constant of about 11 ns. With
+       the input rppd it is about 92 ns at ss_cold and cap_wcs, which leaves
+       about 2.4 us for the track edge.
+     - low
+     - Figure and slack corrected in the plan.
+     - Track-edge delay, as for C1.

@@ -28,8 +28,15 @@ SINE_CYCLES = 31
 READ_DELAY = CYCLE - 75e-9
 
 SIDES = ("p", "n")
-SHARED = ("sample", "vdd", "vss")
+SHARED = ("sample", "vref", "vdda", "vss")
 MOS_PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
+
+# the switch conducts once its gate is this far above the lower of its two ends
+CONDUCTING = 0.4
+
+# vref counts as absent below this level, the supplies as up above this fraction
+VREF_ABSENT = 0.05
+SUPPLY_UP = 0.95
 
 
 # ---------------------------------------------------------------- input
@@ -63,6 +70,8 @@ def subckt_devices(netlist: str, cell: str) -> list[tuple[str, list[str], list[s
         if not words or words[0][0] in "*.+":
             continue
         model = next((word for word in words[1:] if word.startswith(("sg13_", "cap_", "rppd", "rsil", "rhigh", "cparasitic"))), None)
+        if model is None and words[0][0] in "CcRr" and len(words) == 4:
+            continue
         if model is None:
             raise ValueError(f"{cell}: cannot read device line '{line.strip()}'")
         nets = words[1:words.index(model)]
@@ -109,12 +118,54 @@ def stress(table: dict, devices, node, window=None) -> list[tuple[float, float, 
 
 
 # ---------------------------------------------------------------- timing
-def falling_edges(time, value, threshold):
-    below = value < threshold
-    index = np.nonzero(~below[:-1] & below[1:])[0]
+def crossings(time, value, threshold, rising):
+    above = value >= threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_edges(time, value, threshold):
+    return crossings(time, value, threshold, rising=False)
+
+
+def track_delays(time, sample, gate, source, drain, threshold, margin=CONDUCTING, supply=None):
+    """Delay from each rising edge of sample to the switch conducting.
+
+    The switch conducts once gate - min(source, drain) reaches margin.  Edges
+    taken while supply is below SUPPLY_UP of twice threshold are left out.  An
+    edge after which the switch never conducts is an error.
+    """
+    overdrive = gate - np.minimum(source, drain)
+    delays = []
+    for edge in crossings(time, sample, threshold, rising=True):
+        if supply is not None and np.interp(edge, time, supply) < SUPPLY_UP * 2 * threshold:
+            continue
+        start = int(np.searchsorted(time, edge))
+        if start >= time.size:
+            raise ValueError(f"sample edge at {edge:.4e} s is at the end of the run")
+        if overdrive[start] >= margin:
+            delays.append(max(0.0, float(time[start] - edge)))
+            continue
+        after = crossings(time[start:], overdrive[start:], margin, rising=True)
+        if after.size == 0:
+            raise ValueError(f"switch never conducts after the sample edge at {edge:.4e} s")
+        delays.append(float(after[0] - edge))
+    if not delays:
+        raise ValueError("no rising sample edge")
+    return delays
+
+
+def late_vref_current(time, vref, vdda, currents, vdd):
+    """Largest |current| while vdda is up and vref is still absent."""
+    window = (vdda >= SUPPLY_UP * vdd) & (np.abs(vref) <= VREF_ABSENT)
+    if not window.any():
+        raise ValueError("no span with vdda up and vref absent")
+    return max(float(np.max(np.abs(current[window]))) for current in currents)
 
 
 def segment_edges(edges: np.ndarray) -> dict[str, np.ndarray]:
@@ -184,32 +235,69 @@ def droop(time, value, start, stop, moves, guard=20e-9, settle=250e-9):
 
 
 # ---------------------------------------------------------------- figures
-def figures(folder: Path) -> list[str]:
-    table = read_table(folder / "sampler_nodes.txt")
-    netlist = (folder / "cells.spice").read_text()
-    devices = subckt_devices(netlist, "sar_sampler")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise ValueError("SIGNOFF_VDD is not set")
-    time = table["time"]
-    edges = segment_edges(falling_edges(time, table["sample"], vdd / 2))
+def corner_levels() -> tuple[float, float]:
+    levels = []
+    for name in ("SIGNOFF_VDD", "SIGNOFF_VREF"):
+        value = float(os.environ.get(name, "nan"))
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} is not set")
+        levels.append(value)
+    return levels[0], levels[1]
 
-    lines = []
-    worst = []
+
+def side_node(table, side):
+    def node(net):
+        column = net if net in SHARED else f"{net}_{side}"
+        if column not in table:
+            raise ValueError(f"column {column} missing")
+        return column
+    return node
+
+
+def common_figures(table, devices, vdd, vref):
+    """Stress, track edge and late-vref current shared by both benches."""
+    time = table["time"]
+    lines, worst, delays = [], [], []
     for side in SIDES:
-        def node(net, side=side):
-            column = net if net in SHARED else f"{net}_{side}"
-            if column not in table:
-                raise ValueError(f"column {column} missing")
-            return column
-        rows = stress(table, devices, node)
+        rows = stress(table, devices, side_node(table, side))
         worst.append(rows[0])
-        step = edges["step_50ohm"][0]
-        step_rows = stress(table, devices, node, (step - 2.2e-6, step - 5e-9))
-        lines.append(f"stress_step_{side} = {step_rows[0][0]:.4f}")
         lines.append(f"* side {side} worst: {rows[0][2]} {rows[0][3]} {rows[0][0]:.3f} V at {rows[0][1] * 1e6:.3f} us")
-        lines.append(f"* side {side} 50 ohm step worst: {step_rows[0][2]} {step_rows[0][3]} {step_rows[0][0]:.3f} V")
-    stress_v = max(row[0] for row in worst)
+        delays += track_delays(time, table["sample"], table[f"gate_{side}"], table[f"vs_{side}"],
+                               table[f"top_{side}"], vref / 2, supply=table["vref"])
+    current = late_vref_current(time, table["vref"], table["vdda"],
+                                [table[f"vref_pin_{side}"] for side in SIDES], vdd)
+    figures = [
+        f"stress_v = {max(row[0] for row in worst):.4f}",
+        f"track_ns = {max(delays) * 1e9:.2f}",
+        f"vref_late_ua = {current * 1e6:.4f}",
+    ]
+    return figures, lines
+
+
+def read_run(folder: Path):
+    table = read_table(folder / "sampler_nodes.txt")
+    devices = subckt_devices((folder / "cells.spice").read_text(), "sar_sampler")
+    return table, devices
+
+
+def edge_figures(folder: Path) -> list[str]:
+    vdd, vref = corner_levels()
+    table, devices = read_run(folder)
+    figures, lines = common_figures(table, devices, vdd, vref)
+    return figures + lines
+
+
+def figures(folder: Path) -> list[str]:
+    vdd, vref = corner_levels()
+    table, devices = read_run(folder)
+    time = table["time"]
+    edges = segment_edges(falling_edges(time, table["clock"], vdd / 2))
+    common, lines = common_figures(table, devices, vdd, vref)
+
+    for side in SIDES:
+        step = edges["step_50ohm"][0]
+        step_rows = stress(table, devices, side_node(table, side), (step - 2.2e-6, step - 5e-9))
+        lines.append(f"stress_step_{side} = {step_rows[0][0]:.4f}")
 
     held = [np.interp(edge + READ_DELAY, time, table["top_p"] - table["top_n"]) for edge in edges["sine"]]
     thd = thd_dbc(np.array(held), SINE_CYCLES)
@@ -222,21 +310,25 @@ def figures(folder: Path) -> list[str]:
 
     first, last = edges["dc"][0] - 3.125e-6, edges["dc"][-1] + PERIOD - 3.125e-6
     window = (time >= first) & (time <= last)
-    current = -np.trapezoid(table["supply"][window], time[window]) / (time[window][-1] - time[window][0])
-    lines.append(f"power_uw = {current * vdd * 1e6:.4f}")
+    span = time[window][-1] - time[window][0]
+    from_vref = np.trapezoid(table["vref_pin_p"][window] + table["vref_pin_n"][window], time[window]) / span
+    from_vdda = -np.trapezoid(table["vdda_supply"][window], time[window]) / span
+    lines.append(f"power_uw = {(from_vref * vref + from_vdda * vdd) * 1e6:.4f}")
 
-    lines[:0] = [f"thd_dbc = {thd:.2f}", f"stress_v = {stress_v:.4f}", f"droop_lsb = {droop_lsb:.3f}"]
-    return lines
+    return [f"thd_dbc = {thd:.2f}", common[0], f"droop_lsb = {droop_lsb:.3f}"] + common[1:] + lines
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise SystemExit("sampler: SIGNOFF_DIR is not set")
-    for line in figures(Path(folder)):
+    if argv not in ([], ["edge"]):
+        raise SystemExit("usage: python3 -m measure.sampler [edge]")
+    run = edge_figures if argv == ["edge"] else figures
+    for line in run(Path(folder)):
         print(line)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -7,11 +7,13 @@ import pytest
 from measure import sampler
 
 NETLIST = """
-.subckt sar_sampler vin top sample vdd vss
+.subckt sar_sampler vin top sample vref vdda vss
 XM1 a g b vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XM2 c g a vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XC1 a c cap_cmim w=5e-6 l=5e-6 m=1
 XCW1 a vss cparasitic C=3f
+Cw0 a c 1.2e-16
+Rfloat0 a 0 1e15
 .ends
 """
 
@@ -86,6 +88,8 @@ def test_netlist_errors():
         sampler.subckt_devices(NETLIST, "sar_other")
     with pytest.raises(ValueError):
         sampler.subckt_devices(NETLIST.replace("sg13_lv_nmos w=1u", "w=1u"), "sar_sampler")
+    with pytest.raises(ValueError):
+        sampler.subckt_devices(NETLIST.replace("Cw0 a c 1.2e-16", "Cw0 a c"), "sar_sampler")
     with pytest.raises(KeyError):
         sampler.stress(stress_table(0.5, 0.2), sampler.subckt_devices(NETLIST, "sar_sampler"),
                        lambda net: net + "_x")
@@ -137,3 +141,100 @@ def test_edge_count_must_match():
         sampler.segment_edges(edges)
     segments = sampler.segment_edges(np.arange(73) * sampler.PERIOD)
     assert segments["sine"].size == 64 and segments["hold"].size == 1
+
+
+# ---------------------------------------------------------------- track edge
+def track_table(delays, lower_top=False):
+    """Two sample edges; the gate rises 0.2 V per ns from the given delays."""
+    time = np.arange(0, 4000e-9, 0.1e-9)
+    sample = np.zeros_like(time)
+    gate = np.zeros_like(time)
+    for start, delay in zip((100e-9, 2100e-9), delays):
+        on = (time >= start) & (time < start + 1000e-9)
+        sample[on] = 1.0
+        rise = (time >= start + delay) & (time < start + 1000e-9)
+        gate[rise] = np.minimum(1.0, 0.2e9 * (time[rise] - start - delay)) + 0.6
+    source = np.full_like(time, 0.6)
+    drain = np.zeros_like(time) if lower_top else np.full_like(time, 0.8)
+    return time, sample, gate, source, drain
+
+
+def test_track_delay_known_answer():
+    time, sample, gate, source, drain = track_table((30e-9, 5e-9))
+    delays = sampler.track_delays(time, sample, gate, source, drain, 0.5)
+    assert delays[0] == pytest.approx(30e-9 + 2e-9, abs=0.2e-9)
+    assert delays[1] == pytest.approx(5e-9 + 2e-9, abs=0.2e-9)
+    assert max(delays) == pytest.approx(32e-9, abs=0.2e-9)
+    time, sample, gate, source, drain = track_table((5e-9, 30e-9))
+    assert max(sampler.track_delays(time, sample, gate, source, drain, 0.5)) == pytest.approx(32e-9, abs=0.2e-9)
+
+
+def test_track_delay_uses_lower_end():
+    time, sample, gate, source, drain = track_table((10e-9, 10e-9), lower_top=True)
+    delays = sampler.track_delays(time, sample, gate, source, drain, 0.5)
+    assert delays[0] == pytest.approx(10e-9, abs=0.2e-9)
+
+
+def test_track_delay_skips_edges_without_supply():
+    time, sample, gate, source, drain = track_table((30e-9, 5e-9))
+    supply = np.where(time < 1000e-9, 0.3, 1.0)
+    delays = sampler.track_delays(time, sample, gate, source, drain, 0.5, supply=supply)
+    assert len(delays) == 1 and delays[0] == pytest.approx(7e-9, abs=0.2e-9)
+
+
+def test_track_delay_failures():
+    time, sample, gate, source, drain = track_table((30e-9, 5e-9))
+    with pytest.raises(ValueError):
+        sampler.track_delays(time, sample, np.zeros_like(time), source, drain, 0.5)
+    with pytest.raises(ValueError):
+        sampler.track_delays(time, np.zeros_like(time), gate, source, drain, 0.5)
+
+
+# ---------------------------------------------------------------- late vref
+def late_table(first, second):
+    time = np.linspace(0, 10e-6, 1001)
+    vdda = np.clip(time / 1e-6, 0, 1) * 1.2
+    vref = np.clip((time - 6e-6) / 1e-6, 0, 1) * 1.0
+    current_p = np.zeros_like(time)
+    current_n = np.zeros_like(time)
+    current_p[300] = first
+    current_n[400] = second
+    current_p[800] = 1e-3
+    return time, vref, vdda, current_p, current_n
+
+
+def test_late_vref_current_known_answer_both_orders():
+    time, vref, vdda, current_p, current_n = late_table(-50e-6, 2e-6)
+    assert sampler.late_vref_current(time, vref, vdda, [current_p, current_n], 1.2) == pytest.approx(50e-6)
+    time, vref, vdda, current_p, current_n = late_table(2e-6, 50e-6)
+    assert sampler.late_vref_current(time, vref, vdda, [current_p, current_n], 1.2) == pytest.approx(50e-6)
+
+
+def test_late_vref_current_needs_the_stretch():
+    time, vref, vdda, current_p, current_n = late_table(1e-6, 1e-6)
+    with pytest.raises(ValueError):
+        sampler.late_vref_current(time, np.ones_like(time), vdda, [current_p, current_n], 1.2)
+    with pytest.raises(ValueError):
+        sampler.late_vref_current(time, vref, vdda * 0.5, [current_p, current_n], 1.2)
+
+
+def test_corner_levels_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(ValueError):
+        sampler.corner_levels()
+    monkeypatch.setenv("SIGNOFF_VREF", "one")
+    with pytest.raises(ValueError):
+        sampler.corner_levels()
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    assert sampler.corner_levels() == (1.2, 1.0)
+
+
+def test_main_rejects_unknown_bench_and_missing_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    with pytest.raises(SystemExit):
+        sampler.main(["sine"])
+    with pytest.raises(FileNotFoundError):
+        sampler.main(["edge"])
