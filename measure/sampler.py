@@ -31,6 +31,9 @@ SIDES = ("p", "n")
 SHARED = ("sample", "vref", "vdda", "vss")
 MOS_PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
 
+# tracking phase, cycles 0 to 4
+TRACKING = 5 * CYCLE
+
 # the switch conducts once its gate is this far above the lower of its two ends
 CONDUCTING = 0.4
 
@@ -138,7 +141,9 @@ def track_delays(time, sample, gate, source, drain, threshold, margin=CONDUCTING
 
     The switch conducts once gate - min(source, drain) reaches margin.  Edges
     taken while supply is below SUPPLY_UP of twice threshold are left out.  An
-    edge after which the switch never conducts is an error.
+    edge after which the switch never conducts counts until the end of the
+    run, and never less than a whole tracking phase, so that a dead switch
+    shows as a figure beyond tracking rather than as a failed run.
     """
     overdrive = gate - np.minimum(source, drain)
     delays = []
@@ -153,7 +158,8 @@ def track_delays(time, sample, gate, source, drain, threshold, margin=CONDUCTING
             continue
         after = crossings(time[start:], overdrive[start:], margin, rising=True)
         if after.size == 0:
-            raise ValueError(f"switch never conducts after the sample edge at {edge:.4e} s")
+            delays.append(max(float(time[-1] - edge), TRACKING))
+            continue
         delays.append(float(after[0] - edge))
     if not delays:
         raise ValueError("no rising sample edge")

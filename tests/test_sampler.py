@@ -182,10 +182,16 @@ def test_track_delay_skips_edges_without_supply():
     assert len(delays) == 1 and delays[0] == pytest.approx(7e-9, abs=0.2e-9)
 
 
+def test_track_delay_dead_switch_exceeds_tracking():
+    time, sample, gate, source, drain = track_table((30e-9, 5e-9))
+    delays = sampler.track_delays(time, sample, np.zeros_like(time), source, drain, 0.5)
+    assert len(delays) == 2
+    assert min(delays) >= sampler.TRACKING
+    assert delays[0] == pytest.approx(time[-1] - 100e-9, rel=1e-3)
+
+
 def test_track_delay_failures():
     time, sample, gate, source, drain = track_table((30e-9, 5e-9))
-    with pytest.raises(ValueError):
-        sampler.track_delays(time, sample, np.zeros_like(time), source, drain, 0.5)
     with pytest.raises(ValueError):
         sampler.track_delays(time, np.zeros_like(time), gate, source, drain, 0.5)
 
