@@ -14,7 +14,7 @@ devices with hot and high supply. Each block's shortest bench was also run
 once at the crossings below, outside CI, by ``make crossings``
 (``scripts/crossings.py``). Every run used the cells of commit ee2fc6d, with
 the comparator and the sampler as extracted from their layouts, and the
-whole set took 25 minutes on 8 cores (2026-12-25, two runs at a time). The
+first set took 25 minutes on 8 cores (2026-12-25, two runs at a time). The
 runner writes each run with every figure it printed to
 ``build/crossings/results.txt``.
 
@@ -48,6 +48,11 @@ The crossings are defined in the table below. Vref is 1.0 V in each.
      - 1.32 V
      - -40 C
      - wcs
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
    * - sf_typ, fs_typ
      - sf, fs
      - 1.20 V
@@ -60,7 +65,9 @@ The crossings are defined in the table below. Vref is 1.0 V in each.
 The comparator ran comp_speed and comp_noise, the sampler its short bench
 (power-up with an empty bootstrap capacitor, late vref, DC conversions and
 the 50 ohm step), and the bottom-plate driver its MSB settling bench. The
-skewed corners sf and fs apply to the comparator only. Each figure is the
+skewed corners sf and fs apply to the comparator only, and ss_cold_high,
+slow cold devices under the highest supply, to the sampler's stress only.
+The ss_cold_high run was made later the same day on the cells of beb09e5. Each figure is the
 worst over the bench's cases, against the limit of its row.
 
 .. list-table::
@@ -91,6 +98,11 @@ worst over the bench's cases, against the limit of its row.
      - 141.83
      - 1.0394
      - 16.49
+   * - ss_cold_high
+     - not run
+     - not run
+     - 1.0640
+     - not run
    * - sf_typ
      - 14.93
      - 160.41

@@ -60,7 +60,7 @@ named.
      - Topology bounded in every phase; stress measured from power-up, at
        0 V and 1.0 V inputs and at 0 dBFS.
      - Row sampler_stress at every corner; the ss, 1.32 V, -40 C crossing
-       outside CI.
+       outside CI (1.0640 V, devmono crossings, section 2).
    * - R5
      - The offset-shift row needs about 24 um2 per input device, which broke
        a 5% top-plate budget, and the latch offset had no budget.
@@ -83,7 +83,8 @@ named.
      - medium
      - Pairs at ideal codes 252/279, 509/514 and 745/772.
      - dc prints each code; a one-unit error in the 256-unit group, run once
-       outside CI (crossings stage).
+       outside CI, gave 0.862 LSB against 0.496 LSB at ss_cold (devmono
+       crossings, section 3).
    * - R8
      - The sixteen-input run twice per corner took 190 to 230 CPU minutes.
      - medium
@@ -94,8 +95,8 @@ named.
        cycle.
      - low
      - Every budget set against 250 ns.
-     - Row comp_resolve; dc at ss_cold with 40% and 60% duty, outside CI
-       (crossings stage).
+     - Row comp_resolve; dc at ss_cold with 40% and 60% duty, outside CI,
+       0.496 LSB each (devmono crossings, section 3).
    * - R10
      - No reset state: with sample high in reset the bootstrap capacitors
        never charge, and the dc bench threw away the first conversion.
@@ -159,8 +160,10 @@ was drawn.
      - A kit standard cell (sg13g2_buf_2) powered from vref in sar_core
        shifts sample from the vddd level to the vref level, so the samplers
        receive 0 to 1.0 V.
-     - The sampler benches print the track-edge delay at every corner; dc
-       at ss_cold.
+     - The sampler benches print the track-edge delay at every corner:
+       2.62, 3.67 and 2.02 ns at tt, ss_cold and ff_hot on the extracted
+       sampler in the CI run of beb09e5; dc at ss_cold met (0.496 LSB) in
+       the same run.
    * - C2
      - With vref late or absent while vdda, the inputs and the controller
        are up, an input-side PMOS whose well sits on vref is forward-biased
@@ -169,11 +172,12 @@ was drawn.
      - medium
      - Every PMOS with a terminal on the input side keeps its well on vdda.
      - The sampler benches hold vref at 0 V for 5 us after the supplies are
-       up and print the current into vref; sampler_stress over that stretch.
+       up and print the current into vref, 0.039 to 0.056 uA in the CI run
+       of beb09e5; sampler_stress over that stretch (at most 1.0682 V).
    * - C3
      - The plan still quoted a tracking time constant of about 11 ns. With
        the input rppd it is about 92 ns at ss_cold and cap_wcs, which leaves
        about 2.4 us for the track edge.
      - low
      - Figure and slack corrected in the plan.
-     - Track-edge delay, as for C1.
+     - Track-edge delay, as for C1 (3.67 ns at ss_cold).

@@ -55,6 +55,7 @@ CROSSINGS = {
         Crossing("ff_hot_low",  "ff", 1.08, 85,  "bcs", "bcs", "bcs"),
         Crossing("ss_cold_bcs", "ss", 1.08, -40, "bcs", "bcs", "bcs"),
         Crossing("ff_cold_wcs", "ff", 1.32, -40, "wcs", "wcs", "wcs"),
+        Crossing("ss_cold_high", "ss", 1.32, -40, "wcs", "wcs", "wcs"),
         Crossing("sf_typ",      "sf", 1.20, 27,  "typ", "typ", "typ"),
         Crossing("fs_typ",      "fs", 1.20, 27,  "typ", "typ", "typ"),
     )
@@ -178,6 +179,8 @@ def plan() -> list[Run]:
     for name in ("sf_typ", "fs_typ"):
         for bench in ("comp_speed", "comp_noise"):
             runs.append(Run(CROSSINGS[name], table[bench]))
+    # slow cold devices under the highest supply, for the sampler's stress
+    runs.append(Run(CROSSINGS["ss_cold_high"], table["sampler"]))
     ss_cold = locked_crossing("ss_cold")
     for bench in ("dc_duty40", "dc_duty60", "dc_missing_unit"):
         runs.append(Run(ss_cold, table[bench]))

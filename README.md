@@ -3,20 +3,22 @@
 devmono is a 10-bit, 100 kS/s differential successive-approximation ADC hard
 macro on IHP SG13G2 for a wireless sensor node. Each input is sampled onto
 the top plate of a 9-bit binary-weighted cap_cmim array by a constant-Vgs
-bootstrapped NMOS switch. The first decision compares the sampled inputs
-directly, and each later decision moves one bottom plate of the higher side
-from Vref to ground (monotonic switching). The comparator's input common
-mode therefore falls from 0.5 V to about 0 V in every conversion, and the
-PMOS-input double-tail comparator is sized for that excursion. A synchronous
-SystemVerilog controller runs the sixteen cycles of each conversion from the
-1.6 MHz clock.
+bootstrapped NMOS switch, whose bootstrap charge and phase logic run from
+Vref. The first decision compares the sampled inputs directly, and each
+later decision moves one bottom plate of the higher side from Vref to ground
+(monotonic switching). The comparator's input common mode therefore falls
+from 0.5 V to about 0 V in every conversion, and the PMOS-input double-tail
+comparator is sized for that excursion. A synchronous SystemVerilog
+controller runs the sixteen cycles of each conversion from the 1.6 MHz
+clock.
 
 ```
  vinp --[board 1 kohm]--[sar_sampler]--+-- top_p --------------+
-                                       |                       +--> sar_comparator --> outp/outn
-                 sar_array (p) 256 128 .. 1 + dummy            |    (double tail,
-                 bottom plates: 9 x sar_driver from vref       |     NAND SR latch)
- vinn ......................... mirror: top_n ..........-------+         ^ comp_clk
+                              ^        |                       +--> sar_comparator --> outp/outn
+                   sample on vref      |                       |    (double tail,
+                 sar_array (p) 256 128 .. 1 + dummy            |     NAND SR latch)
+                 bottom plates: 9 x sar_driver from vref       |         ^ comp_clk
+ vinn ......................... mirror: top_n ..........-------+         |
                                                                          |
  clk, rst_n --> sar_ctrl --> sample, comp_clk, dp[8:0], dn[8:0], data[9:0], done
 ```
@@ -24,71 +26,120 @@ SystemVerilog controller runs the sixteen cycles of each conversion from the
 ## 1 Results
 
 All figures below come from one run: `.ci/run` on a clean clone of commit
-a5b6745, ending 2026-12-25 00:00 UTC, whose `signoff run
-signoff/devmono.toml` ended SIGNOFF OPEN. Every figure is from the
-schematic: no layout is drawn yet, so nothing is extracted. The corners are
-tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C).
+beb09e5 (2026-12-25, 05:38 to 05:57 UTC, 1128 s of wall time on 8 cores),
+whose `signoff run` ended SIGNOFF OPEN for `signoff/devmono.toml` and
+SIGNOFF PASS for `signoff/sar_comparator.toml` and `signoff/sar_sampler.toml`.
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
+(1.32 V, 85 C). The column "From" says which netlist the figure comes from.
+Extracted means that the comparator and the sampler were simulated as Magic
+extracted them from their layouts (capacitance only), with the arrays and
+drivers from their schematics. Note that signoff's own table labels the rows
+of the models configuration "met on the schematic", although each bench's
+netlist there is the extraction (its cells.spice reads "extracted by
+Magic").
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|
-| main_tt, main_corners | dc code error from the fitted line | at most 1 LSB | 0.375 | 0.449 | 0.375 | met |
-| comp_noise | comparator input-referred noise, worst common mode from 0 to 0.5 V | at most 450 uV rms | 189.41 | 134.54 | 243.02 | met |
-| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, 30 mismatch samples | at most 1 mV | 0.222 | - | - | met (tt only, as locked) |
-| comp_resolve | clock edge to valid decision for a 0.5 mV input, worst common mode and sign | at most 150 ns | 10.19 | 21.11 | 6.71 | met |
-| sampler_thd | sampler THD, -1 dBFS near Nyquist | at most -66 dBc | -82.69 | -83.98 | -81.66 | met |
-| sampler_stress | largest gate-source or drain-source voltage in the sampler | at most 1.32 V | 1.2213 | 1.1743 | **1.3514** | unmet at ff_hot, pending |
-| power_analog | analog core power from vdda and vref | at most 10 uW | 0.6705 | - | - | met (tt only, as locked) |
-| power_logic | controller power from the routed flow | at most 10 uW | - | - | - | not built, pending |
-| sndr | SNDR on the model | at least 57 dB | - | - | - | not built, pending |
-| model_agreement | model against transistors | at most 1 LSB | - | - | - | not built, pending |
-| logic_bench, logic_reset | self-checking logic bench | 0 failures | - | - | - | not built, pending |
-| flow_* | controller flow DRC and slack | 0, at least 0 ns | - | - | - | not built, pending |
-| sndr_stretch, dnl_stretch | stretch rows | 59 dB, 0.5 LSB | - | - | - | not built, pending |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
+|---|---|---|---|---|---|---|---|
+| main_tt, main_corners | dc code error from the fitted line (LSB) | at most 1 | 0.41 | 0.496 | 0.451 | extracted | met |
+| comp_noise | comparator input-referred noise, worst common mode from 0 to 0.5 V (uV rms) | at most 450 | 164.07 | 118.89 | 205.98 | extracted | met |
+| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, 30 mismatch samples (mV) | at most 1 | 0.215 | - | - | extracted | met (tt only, as locked) |
+| comp_resolve | clock edge to valid decision for 0.5 mV, worst common mode and sign (ns) | at most 150 | 15.32 | 30.09 | 10.32 | extracted | met |
+| sampler_thd | sampler THD, -1 dBFS near Nyquist (dBc) | at most -66 | -81.96 | -79.36 | -82.01 | extracted | met |
+| sampler_stress | largest terminal-pair voltage of any sampler device, whole sampler run (V) | at most 1.32 | 1.0518 | 1.0682 | 1.0458 | extracted | met |
+| power_analog | analog core power from vdda and vref (uW) | at most 10 | 0.9083 | - | - | extracted | met (tt only, as locked) |
+| driver_settle | MSB group settled to 0.5 LSB, own row (ns) | at most 150 | 20.55 | 27.38 | 14.17 | schematic | met |
+| lu_b_distance, lu_b_violations | farthest N+ point from a substrate tie, both drawn cells (um); areas beyond 20 um | at most 20; 0 | 10.77; 0 | - | - | layout | met |
+| wide_metal_* | spaces under the wide-metal rules, Metal1, Metal2 to 5, TopMetal2 | 0 | 0 | - | - | layout | met |
+| sar_comparator comp_resolve | the same row on the comparator's own configuration (ns) | at most 150 | 15.31 | 30.09 | 10.32 | extracted | met, DRC and LVS clean |
+| sar_sampler sampler_stress | stress over the short sampler bench, on the sampler's own configuration (V) | at most 1.32 | 1.0511 | 1.068 | 1.0497 | extracted | met, DRC and LVS clean |
+| power_logic | controller power from the routed flow | at most 10 uW | - | - | - | - | not built, pending |
+| sndr | SNDR on the model | at least 57 dB | - | - | - | - | not built, pending |
+| model_agreement | model against transistors | at most 1 LSB | - | - | - | - | not built, pending |
+| logic_bench, logic_reset | self-checking logic bench | 0 failures | - | - | - | - | not built, pending |
+| flow_* | controller flow DRC and slack | 0, at least 0 ns | - | - | - | - | not built, pending |
+| sndr_stretch, dnl_stretch | stretch rows | 59 dB, 0.5 LSB | - | - | - | - | not built, pending |
 
-Other figures that the same run printed:
+Both planted faults of this stage were caught in the same run: the
+bootstrap capacitor given a tenth of its side fails sampler_thd, and the
+comparator's substrate tie strip left out of its layout script fails DRC.
+Other figures that the run printed are listed below.
 
 | Figure | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sampler droop over the hold (LSB) | at most 0.25 at ff_hot | 0.017 | 0.013 | 0.074 |
-| dc first conversion after reset, error (LSB) | - | 0.269 | 0.443 | 0.269 |
-| dc gain error (%) | - | 1.986 | 1.892 | 1.986 |
-| dc offset (LSB) | - | -0.013 | -0.010 | -0.013 |
-| dc power (uW) | - | 0.6705 | 0.6587 | 0.8413 |
-| comparator preamplifier gain at common mode 0 V | at least 4 | 9.08 | 12.38 | 9.75 |
-| dc transient, ngspice analysis time (s) | - | 785 | 741 | 834 |
+| sampler droop over the hold (LSB) | at most 0.25 at ff_hot | 0.020 | -0.002 | 0.099 |
+| sampler track edge, sample rising to the switch conducting (ns) | well inside 2.4 us | 2.62 | 3.67 | 2.02 |
+| current into vref while vref is held at 0 V (uA) | - | 0.048 | 0.039 | 0.056 |
+| dc first conversion after reset, error (LSB) | - | 0.089 | 0.214 | 0.205 |
+| dc gain error (%) | - | 2.214 | 2.118 | 2.277 |
+| dc offset (LSB) | - | -0.084 | -0.206 | -0.087 |
+| dc power, vdda and vref (uW) | - | 0.401, 0.508 | 0.330, 0.547 | 0.519, 0.544 |
+| comparator preamplifier gain at common mode 0 V | at least 4 | 8.62 | 11.89 | 8.17 |
+| comparator noise with the latch term at common mode 0 V (uV rms) | - | 168.6 | 120.9 | 210.2 |
+| comparator input capacitance while evaluating (fF) | at most 300 | 113.9 | 110.9 | 117.4 |
+| dc transient, ngspice analysis time (s) | - | 754 | 697 | 794 |
 
-The sampler stress row is unmet at ff_hot after three recorded attempts
-(devmono design notes, sections 3.5 and 3.7): at ff_hot the supply equals
-the limit, and the edges kick rail-to-rail control nodes 20 to 31 mV past a
-rail. The whole `.ci/run` took 1154 s of wall time on 8 cores. Inside
-that run the dc transient took 12 to 14 minutes at each corner while the
-other benches shared the cores. Run alone (`python3 -m benches.dc --corner ss_cold`,
-2026-12-25, 0.449 LSB) it took 10 min 1.5 s, just over the 10 minutes set
-for it; that miss is on the pending list as dc_run_time. A later CI run,
-on a clean clone of cb70d47 (2026-12-25), took 698 s in all, and its dc
-transient at ss_cold took 7 min 6 s (ngspice analysis time 424 s); the
-time follows the machine's load, so the row stays pending until the run
-keeps under 10 minutes with margin.
+The sixteen-input test under mismatch (`make mc SEED=7`, run on the cells of
+beb09e5 on 2026-12-25, extracted comparator and sampler) gave a code error
+of 0.472 LSB, a gain error of 2.181% and an offset of -0.208 LSB, with an
+ngspice analysis time of 763 s. Each block's shortest bench met its row at
+every corner crossing, and the sixteen-input test at ss_cold met its row
+with 40% and 60% clock duty. Those runs, and the run with one unit missing
+from the MSB group, are recorded in devmono crossings, with the
+ss, 1.32 V, -40 C crossing of the sampler (1.0640 V).
 
-## 2 Set-up
+## 2 Drawn cells
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk`), ngspice
-45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus Verilog 13,
-xschem and Python 3. It also needs the `signoff` command, which is the
-project's sign-off tool: it runs every bench at every corner and judges each
-figure against the limits in `signoff/devmono.limits.toml`. Only a run whose
-last line reads SIGNOFF PASS is signed off. The two set-up commands are:
+The comparator and the sampler are drawn by short Magic scripts in
+`layout/` and judged extracted (capacitance only) in every row that uses
+them, the sixteen-input test included. Each has a configuration of its own
+(`signoff/sar_comparator.toml`, `signoff/sar_sampler.toml`) that checks it
+with the PDK's KLayout DRC deck and LVS and holds one row on that cell
+alone. The comparator's input pair is common-centroid with dummies and its
+latch is mirrored about the cell's centre line. The sampler is drawn once
+and placed twice in the core.
+
+The areas below are the figures of the same run.
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| sar_comparator | 54.2 x 75.6 | 4093.7 |
+| sar_sampler | 155.5 x 57.9 | 8997 |
+
+![sar_comparator](doc/sar_comparator.png)
+![sar_sampler](doc/sar_sampler.png)
+
+## 3 Set-up
+
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk`),
+ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus
+Verilog 13, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`)
+and Python 3. It also needs the `signoff` command, which is the project's
+sign-off tool: it runs every bench at every corner, checks the drawn cells
+(DRC, LVS, extraction) and judges each figure against the limits in
+`signoff/devmono.limits.toml`. Only a run whose last line reads SIGNOFF
+PASS is signed off. The two set-up commands are:
 
 ```
 python3 -m pip install pytest numpy
 make test
 ```
 
-`make test` netlists the cells from their schematics, builds the controller
-for co-simulation, runs its Icarus testbench and the measurement tests. CI
-(`.ci/run`) then runs `signoff run signoff/devmono.toml` whole and prints
-`signoff/pending`, the list of rows and parts not met or not built yet.
+`make test` netlists the cells from their schematics, draws the layouts,
+builds the controller for co-simulation, and runs its Icarus testbench and
+the measurement tests. CI (`.ci/run`) then runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`, the list of rows
+and parts not met or not built yet.
 
-`make tt` runs the sixteen-input test on transistors at 1.2 V and 27 C and
-prints each code against its ideal code. `make corners` repeats it at the
-three corners, and `make mc SEED=7` at typical with mismatch.
+The other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make tt` | sixteen-input test on transistors at 1.2 V and 27 C, each code against its ideal code |
+| `make corners` | the same at tt, ss_cold and ff_hot |
+| `make mc SEED=7` | the same at tt with the PDK's mismatch models |
+| `make layout` | draws the comparator and the sampler into `build/layout/` |
+| `make pex` | extracts and matches both drawn cells into `build/extracted/` |
+| `make pex-sim` | runs both drawn cells' configurations: DRC, LVS, extraction and their rows |
+| `make rules` | measures LU.b and the wide-metal spacing on both drawn cells |
+| `make pictures` | writes the layout pictures in `doc/` |
+| `make crossings` | runs each block's shortest bench at the corner crossings, recorded in devmono crossings |
