@@ -36,7 +36,8 @@ extracted them from their layouts (capacitance only), with the arrays and
 drivers from their schematics. Note that signoff's own table labels the rows
 of the models configuration "met on the schematic", although each bench's
 netlist there is the extraction (its cells.spice reads "extracted by
-Magic").
+Magic"). A later `.ci/run` on a clean clone of a283a80 (06:08 to 06:25
+UTC, the same cells and benches) printed the same row figures in 998 s.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|---|
