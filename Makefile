@@ -6,7 +6,7 @@ CONFIG  := signoff/devmono.toml
 CELLS   := sar_sampler sar_array sar_driver sar_comparator
 CORNERS := tt ss_cold ff_hot
 DRAWN   := sar_comparator sar_sampler
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 export PYTHON_EXE ?= /opt/eda/bin/python
 SEED    ?= 7
 

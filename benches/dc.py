@@ -149,20 +149,22 @@ def spiceinit(folder: Path) -> None:
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def cell_netlists() -> list[Path]:
-    """Netlists of the leaf cells as signoff simulates them: extracted where a cell is drawn."""
-    config = tomllib.loads((ROOT / "signoff" / "devmono.toml").read_text())
-    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
-    paths = []
-    for cell in config["library"]["cells"]:
-        if cell in drawn:
+def cell_netlists(config: dict | None = None) -> dict[str, Path]:
+    """Netlist of every library cell as signoff simulates it: the schematic, or its extraction once the cell has a layout."""
+    if config is None:
+        config = tomllib.loads((ROOT / "signoff" / "devmono.toml").read_text())
+    library = config["library"]
+    own = {cell["name"]: cell for cell in config.get("cell", [])}
+    netlists = {}
+    for cell in library["cells"]:
+        if own.get(cell, {}).get("layout", library.get("layout", "")):
             path = ROOT / "build" / "extracted" / f"{cell}.spice"
-            if not path.exists():
-                raise SystemExit(f"dc: {cell} is drawn but {path.relative_to(ROOT)} is missing; run make pex first")
         else:
-            path = ROOT / "build" / "cells" / f"{cell}.spice"
-        paths.append(path)
-    return paths
+            path = ROOT / own.get(cell, {}).get("schematic", library["schematic"]).format(cell=cell)
+        if not path.is_file():
+            raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing (make netlists, make pex)")
+        netlists[cell] = path
+    return netlists
 
 
 def standalone(corner_name: str, seed: int | None, variant: str = "") -> None:
@@ -189,7 +191,11 @@ def standalone(corner_name: str, seed: int | None, variant: str = "") -> None:
     folder = ROOT / "build" / "dc" / (corner_name + (f"_seed{seed}" if seed is not None else "") + variant)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join(header) + "\n")
-    (folder / "cells.spice").write_text("".join(path.read_text() for path in cell_netlists()))
+    try:
+        netlists = cell_netlists()
+    except FileNotFoundError as error:
+        raise SystemExit(f"dc: {error}")
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in netlists.values()))
     os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=str(corner["vdd"]),
                       SIGNOFF_VREF=str(corner["params"]["vref"]))

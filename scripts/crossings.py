@@ -24,6 +24,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from benches.dc import cell_netlists  # noqa: E402
+
 OUT = ROOT / "build" / "crossings"
 CONFIG = ROOT / "signoff" / "devmono.toml"
 LIMITS = ROOT / "signoff" / "devmono.limits.toml"
@@ -188,22 +191,6 @@ def plan() -> list[Run]:
 
 
 # ---------------------------------------------------------------- netlists
-
-def cell_netlists(config: dict) -> dict[str, Path]:
-    """Schematic netlist of every library cell, or its extraction once the cell has a layout."""
-    library = config["library"]
-    own = {cell["name"]: cell for cell in config.get("cell", [])}
-    netlists = {}
-    for cell in library["cells"]:
-        if own.get(cell, {}).get("layout", library.get("layout", "")):
-            path = ROOT / "build" / "extracted" / f"{cell}.spice"
-        else:
-            path = ROOT / own.get(cell, {}).get("schematic", library["schematic"]).format(cell=cell)
-        if not path.is_file():
-            raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing (make netlists, make pex)")
-        netlists[cell] = path
-    return netlists
-
 
 def spiceinit(folder: Path) -> None:
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
