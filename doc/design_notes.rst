@@ -275,6 +275,19 @@ stays within the limit. The controller holds sample low through reset, which
 avoids the case, and the track-edge figure leaves out edges taken before
 vref is up.
 
+3.11 Planted fault lost behind the extraction
+---------------------------------------------
+
+Once sar_sampler was judged on its extracted layout, the planted fault that
+gives the bootstrap capacitor a tenth of its side changed only the
+schematic, which the benches no longer simulated, so sampler_thd still
+passed. The fault now changes the layout script in the same way and rebuilds
+both views. Its first run then stopped at tt in the sampler bench's post
+script, which raised an error when the switch never conducted after a
+sample edge, and a crashed run counts as no catch. A switch that never
+conducts is now reported as a track-edge delay beyond the tracking phase,
+and the fault fails sampler_thd at every corner (-20.1 dBc at tt).
+
 4 Whole converter
 =================
 

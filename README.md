@@ -36,8 +36,10 @@ extracted them from their layouts (capacitance only), with the arrays and
 drivers from their schematics. Note that signoff's own table labels the rows
 of the models configuration "met on the schematic", although each bench's
 netlist there is the extraction (its cells.spice reads "extracted by
-Magic"). A later `.ci/run` on a clean clone of a283a80 (06:08 to 06:25
-UTC, the same cells and benches) printed the same row figures in 998 s.
+Magic"). Later runs of `.ci/run` on clean clones of a283a80 (06:08 to
+06:25 UTC, 998 s) and of dec82da (06:27 to 06:43 UTC, 984 s, with a copy of
+the shared lock beside the clone, so that the lock check passed) printed the
+same row figures.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|---|
