@@ -13,10 +13,12 @@ SEED    ?= 7
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists test tt corners mc crossings signoff clean layout pex pex-sim rules pictures
-all: netlists layout build/ctrl/sar_ctrl.vvp
+.PHONY: all netlists test tt corners mc crossings signoff clean layout pex pex-sim rules pictures plots model sndr dnl
+all: netlists layout build/ctrl/sar_ctrl.vvp build/model/sar_adc_run.vvp
 
 -include benches/include/ctrl.mk
+-include model/model.mk
+-include flow/flow.mk
 
 # ---------------------------------------------------------------- netlists
 netlists: $(CELLS:%=build/cells/%.spice)
@@ -48,6 +50,10 @@ rules: layout
 pictures: layout
 	@for cell in $(DRAWN); do $(PYTHON_EXE) scripts/layout_picture.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
+# datasheet curves, from the run folders of the last signoff run
+plots:
+	$(PYTHON) scripts/plots.py --run build/signoff/devmono --out doc
+
 # ---------------------------------------------------------------- tests
 test: all ctrl-test
 	$(PYTHON) -m pytest -q tests
@@ -61,6 +67,18 @@ corners: all pex
 
 mc: all pex
 	$(PYTHON) -m benches.dc --corner tt --seed $(SEED)
+
+# ---------------------------------------------------------------- model
+CORNER ?= tt
+
+model: all pex
+	$(PYTHON) -m model.params --corner $(CORNER)
+
+sndr: all pex
+	$(PYTHON) -m benches.sndr --corner $(CORNER)
+
+dnl: all
+	$(PYTHON) -m benches.dnl --corner tt --seed $(SEED)
 
 # ---------------------------------------------------------------- crossings, outside CI
 crossings: all pex

@@ -6,6 +6,9 @@
 Writes one ngspice deck around sar_core and the controller's cosimulation,
 runs it once, and prints the codes against their ideal codes, the code
 error, gain, offset, analog power and the vref droop at each decision.
+Beside the transistor run, the model is fitted at the same corner from its
+block runs, converts the same inputs with its noise off, and its largest
+code difference from the transistors is printed as model_error_lsb.
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set, or
 by make with the same variables.
 """
@@ -15,12 +18,15 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from measure import codes
 from measure import waves
+from model import params
+from model.run import run_model
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "dc_inputs.txt"
@@ -187,6 +193,8 @@ def standalone(corner_name: str, seed: int | None, variant: str = "") -> None:
         f".lib {models}/cornerDIO.lib dio_{process}",
         f".option seed={seed if seed is not None else 1} reltol=1e-4 method=gear",
         f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".param vref={corner['params']['vref']}",
     ]
     folder = ROOT / "build" / "dc" / (corner_name + (f"_seed{seed}" if seed is not None else "") + variant)
     folder.mkdir(parents=True, exist_ok=True)
@@ -252,6 +260,7 @@ def main() -> int:
     parser.add_argument("--duty", type=float, default=0.5, help="clock high fraction (default 0.5)")
     parser.add_argument("--missing-unit", action="store_true",
                         help="run with one unit capacitor removed from the p array's 256-unit group")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model's fit and comparison")
     args = parser.parse_args()
     if not 0.3 <= args.duty <= 0.7:
         parser.error("--duty must lie between 0.3 and 0.7")
@@ -277,7 +286,14 @@ def main() -> int:
     (folder / "dc.sp").write_text(text)
     cosim_hookup(folder)
     spiceinit(folder)
-    result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True)
+
+    # the model's block runs go beside the long transistor run
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = None
+        if not (args.no_model or args.missing_unit):
+            fitting = pool.submit(params.run, folder / "model", Path(os.environ["SIGNOFF_HEADER"]), Path(netlist))
+        result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True)
+        fitted = fitting.result() if fitting else None
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     log = result.stdout + result.stderr
     cosim_failed = any(text in log for text in ("Unable to open input file", "mismatched XSPICE"))
@@ -291,7 +307,27 @@ def main() -> int:
     report = waves.score_conversions(table_waves, ideal, vdd, vref, start, CONVERSION)
     for line in report:
         print(line)
+    if fitted:
+        values, printed = fitted
+        params.print_parameters(values, printed)
+        transistor = [int(line.split("=")[1]) for line in report if line.startswith(("first_code", "code_"))
+                      and not line.startswith("code_error")]
+        model_codes = run_model(folder / "model" / "params.txt", folder / "model_codes", inputs=vd_list, noise=False)
+        for line in model_comparison(ideal, transistor, list(model_codes)):
+            print(line)
     return 0
+
+
+def model_comparison(ideal: list[int], transistor: list[int], model: list[int]) -> list[str]:
+    """Model codes beside the transistors' codes; the first conversion is printed, not scored."""
+    if not len(ideal) == len(transistor) == len(model) == 17:
+        raise ValueError(f"expected 17 codes each, got {len(ideal)}, {len(transistor)} and {len(model)}")
+    lines = [f"model_first_code = {model[0]}"]
+    lines += [f"model_code_{want} = {got}" for want, got in zip(ideal[1:], model[1:])]
+    errors = [abs(a - b) for a, b in zip(transistor[1:], model[1:])]
+    lines.append(f"model_first_error_lsb = {abs(transistor[0] - model[0])}")
+    lines.append(f"model_error_lsb = {max(errors)}")
+    return lines
 
 
 if __name__ == "__main__":

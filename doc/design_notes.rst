@@ -322,3 +322,32 @@ band, which the undershoot passes early. The bench now takes the last
 crossing of either edge of the band around the value 1 us later, which gives
 20.6 ns at tt and 27.4 ns at ss_cold (``signoff sim signoff/devmono.toml
 driver``, 2026-12-25), against the 150 ns that the row driver_settle allows.
+
+6 Model
+=======
+
+6.1 Droop read across a comparator reset
+----------------------------------------
+
+The first cut of the model's steps run took the hold droop from the plates
+between the last decision and the end of cycle 15. It gave -29 and
+-20 uV/us at tt, but that stretch holds the tenth decision and the
+comparator's reset, so the figure was mostly the kickback that the reset
+leaves on each input. A second cut then read an idle hold after the last
+conversion and found the plates back at the input, because the bench's
+driver inputs fell at the end of the conversion and the bottom plates
+returned to vref. The last conversion now keeps its plates down through
+7 us of idle hold with nothing switching, which gives -15.2 and
+-14.1 uV/us at tt (0.004 LSB differential over the hold).
+
+6.2 Sampler distortion in quadrature
+------------------------------------
+
+The sampler's held third harmonic is mostly in quadrature with the
+fundamental (55 uV against 27 uV in phase at tt, 85 uV against 29 uV at
+ss_cold), because it comes from tracking through a switch resistance that
+moves with the input. The model's static term hd3 vd^3 took only the
+in-phase part at first, so the model distorted 7 to 10 dB less than the
+transistors. hd3 now takes the harmonic's whole magnitude with the sign of
+its in-phase part, so the model's third harmonic matches the short sine
+run's level (-82.2 dBc at tt, -79.2 dBc at ss_cold).

@@ -1,0 +1,31 @@
+`timescale 1ns/10ps
+`celldefine
+module sg13g2_dfrbpq_1 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;
+	wire delayed_D, delayed_RESET_B, delayed_CLK;
+
+	not (int_fwire_r, delayed_RESET_B);
+	ihp_dff_r (int_fwire_IQ, notifier, delayed_CLK, delayed_D, int_fwire_r, 1'b0);
+	buf (Q, int_fwire_IQ);
+
+	specify
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+		ifnone
+			(posedge CLK => (Q : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+	endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sg13g2_inv_1 (Y, A);
+	output Y;
+	input A;
+	not (Y, A);
+	specify
+		(A => Y) = (0.0,0.0);
+	endspecify
+endmodule
+`endcelldefine

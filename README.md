@@ -115,8 +115,10 @@ The areas below are the figures of the same run.
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (`/opt/pdk`),
 ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus
-Verilog 13, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`)
-and Python 3. It also needs the `signoff` command, which is the project's
+Verilog 13, xschem, Magic, KLayout with its Python module (`$PYTHON_EXE`),
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`
+(`/opt/orfs/flow`) and Python 3. `make plots` also needs matplotlib
+(`python3 -m pip install matplotlib`). It also needs the `signoff` command, which is the project's
 sign-off tool: it runs every bench at every corner, checks the drawn cells
 (DRC, LVS, extraction) and judges each figure against the limits in
 `signoff/devmono.limits.toml`. Only a run whose last line reads SIGNOFF
@@ -146,3 +148,9 @@ The other targets are listed below.
 | `make rules` | measures LU.b and the wide-metal spacing on both drawn cells |
 | `make pictures` | writes the layout pictures in `doc/` |
 | `make crossings` | runs each block's shortest bench at the corner crossings, recorded in devmono crossings |
+| `make model CORNER=tt` | fits the model's parameters from the block runs at a corner and prints them |
+| `make sndr CORNER=ss_cold` | fits the model at a corner and prints SNDR, SFDR and ENOB of a 4096-sample coherent FFT at -1 dBFS near Nyquist |
+| `make dnl SEED=7` | DNL from the model's code density with the arrays of one mismatch sample at tt |
+| `make logic` | builds and runs the controller's self-checking bench around the model in Icarus |
+| `make flow` | takes sar_ctrl through OpenROAD-flow-scripts on ihp-sg13g2 and prints DRC, slacks and power |
+| `make plots` | draws the datasheet's curves in `doc/` from the run folders of the last `signoff run` |
