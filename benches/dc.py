@@ -26,6 +26,7 @@ import numpy as np
 from measure import codes
 from measure import waves
 from model import params
+from model.params import spiceinit
 from model.run import run_model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -147,13 +148,6 @@ wrdata dc_waves.txt v(done) v(comp_clk) v(vref_core) e_vdda e_vref {' '.join(f'v
 
 
 # ---------------------------------------------------------------- run
-
-def spiceinit(folder: Path) -> None:
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {pdk}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
 
 def cell_netlists(config: dict | None = None) -> dict[str, Path]:
     """Netlist of every library cell as signoff simulates it: the schematic, or its extraction once the cell has a layout."""

@@ -61,8 +61,8 @@ cap_cmim, which gave 243 uV rms.
 ---------------------------------------------------
 
 A latch triggered by PMOS devices would need the preamplifier outputs near
-vdd - |Vtp|, which at common mode 0 V drives the input pair into triode and
-collapses the gain. The latch has NMOS inputs, which fire at 0.3 to 0.45 V.
+vdd less the PMOS threshold, which at common mode 0 V drives the input pair
+into triode and collapses the gain. The latch has NMOS inputs, which fire at 0.3 to 0.45 V.
 
 2.5 Clock feedthrough beyond the rails
 --------------------------------------
@@ -351,3 +351,17 @@ in-phase part at first, so the model distorted 7 to 10 dB less than the
 transistors. hd3 now takes the harmonic's whole magnitude with the sign of
 its in-phase part, so the model's third harmonic matches the short sine
 run's level (-82.2 dBc at tt, -79.2 dBc at ss_cold).
+
+7 Controller
+============
+
+7.1 Controller power over its budget
+------------------------------------
+
+The first routed controller drew 5.60 uW at typical with the flow's stock
+settings, over the 5.0 uW that the power budget gives it, and the clock tree
+took about a sixth of it. The tree now uses the kit's smallest buffer
+(CTS_BUF_LIST = sg13g2_buf_1) and synthesis maps for area (ABC_AREA = 1),
+which costs no slack at 1.6 MHz. The controller then drew 4.82 uW
+(``make flow``, 2026-12-25), with activity from a gate-level run of 64
+conversions. No constraint was removed and the clock was not relaxed.

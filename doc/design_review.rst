@@ -18,8 +18,7 @@ before the circuits were drawn. No limit was eased.
 ==========
 
 The table below lists each failing case, its severity, the fix and the test
-or run that covers it. Where the run belongs to a later stage, the stage is
-named.
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +43,13 @@ named.
      - high
      - Group steps are measured on sar_core with samplers and comparator
        attached, at each step's common mode.
-     - Model stage: row model_agreement and a model test in which 100 fF
-       more must move the gain by about 1.4%.
+     - Row model_agreement at every corner: 0, 1 and 1 LSB at tt, ss_cold
+       and ff_hot, and fitted gain errors of 2.230, 2.123 and 2.341%
+       against the transistors' 2.214, 2.118 and 2.277% (CI run of
+       352e84e). A model test (tests/test_model_fit.py) in which 100 fF more
+       on each top plate must raise the fitted gain by about 1.4%, and
+       ``python3 -m model.params --corner tt --extra-top-ff 100`` on the
+       extracted cells, whose fitted gain rose by 1.37% (2026-12-25).
    * - R3
      - Switch off leakage at 85 C and ff droops a side by 1 LSB or more over
        the 5.6 us hold, and no bench looked at it.
@@ -76,7 +80,9 @@ named.
      - Gain of 4 or more at common mode 0 V; the latch term is printed on
        its own and enters the model.
      - comp_noise prints gain, latch term and total at each common mode;
-       model stage: sndr at ss_cold and ff_hot.
+       the model takes the preamplifier and latch terms at each common mode
+       from its own comp_noise run, and row sndr gave 60.79 dB at ss_cold
+       and 60.49 dB at ff_hot (CI run of 352e84e).
    * - R7
      - Transition pairs at ideal code centres no longer straddle the major
        transitions once the gain error reaches a few percent.
@@ -104,7 +110,10 @@ named.
      - In reset sample, comp_clk, dp, dn and done are low; the first
        conversion after release is valid.
      - dc scores the first conversion from power-up (first_error_lsb);
-       logic stage: resets in mid-conversion at each clock phase.
+       the logic bench asserts reset at six points of a conversion and
+       releases it at six clock phases, checks every output in reset and
+       the next conversion, and counts unknown outputs from time 0. Rows
+       logic_bench and logic_reset, 0 and 0 (CI run of 352e84e).
 
 3 Second review
 ===============

@@ -22,6 +22,7 @@ from pathlib import Path
 
 from measure import comp_noise
 from model.paramfile import CM_LABELS
+from model.params import spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -37,13 +38,6 @@ PRINTED = re.compile(r"^\s*(offset_mv|gain)_cm(\S+)\s*=\s*(.*?)\s*$", re.M)
 
 def pdk_root() -> str:
     return os.environ.get("PDK_ROOT", "/opt/pdk")
-
-
-def spiceinit(folder: Path) -> None:
-    osdi = f"{pdk_root()}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {osdi}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def assemble(deck: Path, header: Path, netlist: Path) -> str:

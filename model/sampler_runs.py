@@ -25,6 +25,7 @@ import numpy as np
 
 from measure import sampler
 from model import comparator_runs
+from model.params import spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "model" / "sampler_sine.sp"
@@ -133,7 +134,7 @@ def run(folder: Path, header: Path, netlist: Path, cycles: int = CYCLES) -> dict
     (folder / WAVES).unlink(missing_ok=True)
     vdd = supply(header)
     text = deck(header, netlist, cycles)
-    comparator_runs.spiceinit(folder)
+    spiceinit(folder)
     comparator_runs.finish(comparator_runs.start(folder, text, "sampler_sine"), folder, "sampler_sine")
     return evaluate(folder / WAVES, vdd, cycles)
 

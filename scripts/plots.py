@@ -29,8 +29,16 @@ SIZE = (6.0, 3.4)
 DPI = 100
 
 
+def spec_root(run: Path) -> Path:
+    """The clean run's bench folders: spec/, or a fault run's clean copy."""
+    for root in (run / "spec", run / "faults" / "clean-spec" / "run" / "spec"):
+        if root.is_dir():
+            return root
+    raise FileNotFoundError(f"{run} holds no spec run; run signoff first")
+
+
 def bench_folder(run: Path, bench: str, case: str) -> Path:
-    folder = run / "faults" / "clean-spec" / "run" / "spec" / bench / case
+    folder = spec_root(run) / bench / case
     if not folder.is_dir():
         raise FileNotFoundError(f"{folder} is missing; run signoff first")
     return folder
@@ -103,7 +111,7 @@ def comparator_noise(run: Path, out: Path) -> None:
 
 
 def comparator_offset(run: Path, out: Path) -> None:
-    spec = run / "faults" / "clean-spec" / "run" / "spec" / "comp_offset"
+    spec = spec_root(run) / "comp_offset"
     samples = sorted(spec.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(samples) < 2:
         raise FileNotFoundError(f"{spec}: no mismatch samples")

@@ -1,0 +1,487 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst: devmono 10-bit SAR ADC macro datasheet
+.. ----------------------------------------------------------------------------
+
+=========================================
+devmono 10-bit 100 kS/s SAR ADC datasheet
+=========================================
+
+1 Design
+========
+
+devmono is a 10-bit, 100 kS/s differential successive-approximation ADC
+hard macro on IHP SG13G2 for a wireless sensor node. Each input is sampled
+onto the top plate of a 9-bit binary-weighted cap_cmim array (512 units of
+3.0 x 3.0 um, about 14 fF each) by a constant-Vgs bootstrapped NMOS switch,
+whose bootstrap charge and phase logic run from Vref. The first decision
+compares the sampled inputs directly. Each later decision moves one bottom
+plate of the higher side from Vref to ground (monotonic switching), so the
+comparator's input common mode falls from 0.5 V to about 0 V in every
+conversion. The comparator is a PMOS-input double-tail design with a NAND
+SR latch, sized for that excursion. Inverter drivers powered from Vref move
+the bottom plates. A synchronous SystemVerilog controller, placed and
+routed with the kit's standard cells, runs the sixteen cycles of each
+conversion from the 1.6 MHz clock. Nothing in the macro is biased by a
+current.
+
+.. code-block:: text
+
+    vinp --[sar_sampler]--+-- top_p ---------------+
+                 ^        |                        +--> sar_comparator --> outp, outn
+        sample on vref    sar_array (p)            |        ^ comp_clk
+                          9 x sar_driver from vref |        |
+    vinn --[sar_sampler]--+-- top_n ---------------+        |
+                                                            |
+    clk, rst_n --> sar_ctrl --> sample, comp_clk, dp[8:0], dn[8:0], data[9:0], done
+
+2 Ports
+=======
+
+The macro's ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 76
+
+   * - Port
+     - Dir
+     - Description
+   * - vinp, vinn
+     - in
+     - differential input, each 0 to 1.0 V around 0.5 V, source impedance up
+       to 1 kohm
+   * - vref
+     - in
+     - 1.0 V reference for the bottom-plate drivers, the dummy units and the
+       samplers
+   * - vdda, vssa
+     - supply
+     - analog supply and ground, 1.08 to 1.32 V
+   * - vddd, vssd
+     - supply
+     - controller supply and ground, the same voltage as vdda
+   * - clk
+     - in
+     - 1.6 MHz, 40 to 60% duty
+   * - rst_n
+     - in
+     - active low, asserted asynchronously and released synchronously; held
+       low for at least 4 clk cycles after power-up
+   * - data[9:0]
+     - out
+     - offset-binary code, 1023 at positive full scale, updated at the start
+       of cycle 15
+   * - done
+     - out
+     - high during cycle 15 of each conversion
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below. Full scale is 2.0 V
+differential around 0.5 V, so one LSB is 1.953 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - vdda, vddd (V)
+     - 1.08
+     - 1.20
+     - 1.32
+   * - vref (V)
+     - 
+     - 1.0
+     - 
+   * - Temperature (C)
+     - -40
+     - 27
+     - 85
+   * - Sample rate (kS/s)
+     - 
+     - 100
+     - 
+   * - clk duty (%)
+     - 40
+     - 50
+     - 60
+
+Every figure in section 5 was taken at the three corners below, with vref
+at 1.0 V from the board through 10 ohm, 100 nF (0.1 ohm) at the board and
+1 ohm with 2 nH for pin and bond wire, and each input through 1 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typ
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+4 Timing
+========
+
+A conversion takes sixteen cycles of 625 ns. The comparator decides in the
+low half of a cycle and the array settles in the high half, as the table
+shows. Decision k sets data[10-k] and is taken at a common mode of about
+0.5 V / 2^(k-1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - High half
+     - Low half
+   * - 0
+     - sample rises, every bottom plate returns to vref
+     - tracking
+   * - 1 to 4
+     - tracking
+     - tracking
+   * - 5
+     - sample falls at the rising edge (sampling instant)
+     - decision 1, common mode 0.5 V
+   * - 6 to 14
+     - decision k-5 latched, group 2^(14-k) of the higher side moves to
+       ground
+     - decision k-4
+   * - 15
+     - decision 10 latched, data and done updated
+     - idle
+
+While rst_n is low, sample, comp_clk, dp, dn and done are low, so the
+bootstrap capacitors charge. The first conversion after release starts at
+cycle 0 and is valid. A reset in mid-conversion abandons that conversion,
+and the next one is valid.
+
+5 Performance
+=============
+
+The table below holds every row of the specification. All figures come from
+the CI run of commit 352e84e (``.ci/run`` on a clean clone, 2026-12-25, 07:40 to 08:02 UTC, 1350 s on 8 cores), whose ``signoff run`` ended SIGNOFF PASS for ``signoff/devmono.toml``, ``signoff/sar_comparator.toml`` and ``signoff/sar_sampler.toml``. "Extracted" means that the comparator and the sampler were
+simulated as Magic extracted them from their layouts (capacitance only),
+with the arrays and drivers from their schematics. "Model" means the
+real-number SystemVerilog model, fitted at the same corner from block runs
+on those netlists.
+
+Rows measured at one corner only are given in the tt column: the mismatch rows and power at typical as the specification sets them, and the controller's rows, whose flow and logic simulation set their own corners (slow is 1.08 V and 125 C, fast is 1.32 V and -40 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+   * - main_tt, main_corners: code error from the fitted line, sixteen DC inputs (LSB)
+     - at most 1
+     - 0.41
+     - 0.496
+     - 0.451
+     - extracted
+   * - comp_noise: comparator noise, preamplifier estimate, worst common mode (uV rms)
+     - at most 450
+     - 164.07
+     - 118.89
+     - 205.98
+     - extracted
+   * - comp_offset_shift: offset change over common mode 0 to 0.5 V, 30 samples (mV)
+     - at most 1
+     - 0.215
+     - 
+     - 
+     - extracted
+   * - comp_resolve: clock edge to decision for 0.5 mV, worst common mode (ns)
+     - at most 150
+     - 15.32
+     - 30.09
+     - 10.32
+     - extracted
+   * - sampler_thd: THD at -1 dBFS near Nyquist, loaded by the array (dBc)
+     - at most -66
+     - -81.96
+     - -79.36
+     - -82.01
+     - extracted
+   * - sampler_stress: largest terminal-pair voltage of any sampler device (V)
+     - at most 1.32
+     - 1.0518
+     - 1.0682
+     - 1.0458
+     - extracted
+   * - power_analog: vdda and vref power of the core (uW)
+     - at most 10
+     - 0.908
+     - 
+     - 
+     - extracted
+   * - power_logic: routed controller power (uW)
+     - at most 10
+     - 4.82
+     - 
+     - 
+     - routed layout
+   * - power_uw goal: power_analog plus power_logic (uW)
+     - at most 10
+     - 5.73
+     - 
+     - 
+     - extracted, routed layout
+   * - sndr: SNDR at -1 dBFS near Nyquist (dB)
+     - at least 57
+     - 60.67
+     - 60.79
+     - 60.49
+     - model
+   * - sndr_stretch: the same, stretch row (dB)
+     - at least 59
+     - 60.67
+     - 60.79
+     - 60.49
+     - model
+   * - model_agreement: largest model against transistor code difference, sixteen inputs (LSB)
+     - at most 1
+     - 0
+     - 1
+     - 1
+     - model, extracted
+   * - dnl_stretch: largest DNL under capacitor mismatch, worst of 30 samples (LSB)
+     - at most 0.5
+     - 0.125
+     - 
+     - 
+     - model, array schematic
+   * - logic_bench: failed checks of the self-checking bench
+     - 0
+     - 0
+     - 
+     - 
+     - RTL in Icarus
+   * - logic_reset: outputs unknown after reset
+     - 0
+     - 0
+     - 
+     - 
+     - RTL in Icarus
+   * - flow_drc: violations after detailed routing
+     - 0
+     - 0
+     - 
+     - 
+     - routed layout
+   * - flow_setup_slow, flow_hold_slow: worst slacks, slow corner, 5% derate (ns)
+     - at least 0
+     - 9.65, 0.374
+     - 
+     - 
+     - routed layout
+   * - flow_setup_fast, flow_hold_fast: worst slacks, fast corner, 5% derate (ns)
+     - at least 0
+     - 9.854, 0.128
+     - 
+     - 
+     - routed layout
+
+The figures below were printed by the same run beside the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model SFDR (dB)
+     - 80.28
+     - 76.20
+     - 77.91
+   * - Model ENOB (bits)
+     - 9.786
+     - 9.805
+     - 9.755
+   * - Model THD (dB)
+     - -78.63
+     - -75.49
+     - -77.15
+   * - Sampler THD in the model's short sine run (dBc)
+     - -82.21
+     - -79.16
+     - -82.25
+   * - Gain error, transistors (%)
+     - 2.214
+     - 2.118
+     - 2.277
+   * - Gain error, fitted model (%)
+     - 2.230
+     - 2.123
+     - 2.341
+   * - Offset, transistors (LSB)
+     - -0.084
+     - -0.206
+     - -0.087
+   * - First conversion after reset, error (LSB)
+     - 0.089
+     - 0.214
+     - 0.205
+   * - Sampler droop over the hold, full scale (LSB)
+     - 0.020
+     - -0.002
+     - 0.099
+   * - Comparator preamplifier gain at common mode 0 V
+     - 8.62
+     - 11.89
+     - 8.17
+   * - Comparator noise with the latch term at common mode 0 V (uV rms)
+     - 168.6
+     - 120.9
+     - 210.2
+   * - Comparator offset, no mismatch, common mode 0 V (mV)
+     - 0.092
+     - 0.072
+     - 0.092
+   * - MSB group settling to 0.5 LSB, own row driver_settle (ns)
+     - 20.55
+     - 27.38
+     - 14.17
+
+The largest DNL of the 30 mismatch samples ranged from 0.031 to 0.125 LSB (median 0.063 LSB) and the largest INL reached 0.194 LSB, with no missing code. The DNL figure is resolved to 1/64 LSB, because the ramp gives 64 conversions per code. The controller routes to 209 cells with 3137 um2 of cell area.
+
+6 Power
+=======
+
+The power at tt (1.2 V, 27 C) is split by part below. Analog power is taken
+from the sixteen-input transistor run, and the controller's from
+OpenROAD's report on the routed design with switching activity from a
+gate-level simulation of 64 conversions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Source
+     - Power (uW)
+   * - vdda: comparator and analog leakage
+     - sixteen-input transistor run
+     - 0.401
+   * - vref: drivers, arrays, samplers and their level-shift cell
+     - sixteen-input transistor run
+     - 0.508
+   * - Controller (vddd)
+     - routed controller's power report
+     - 4.821
+   * - Total
+     - 
+     - 5.729
+
+The controller's clock tree uses the kit's smallest buffer and its logic is mapped for area, which brought its power from 5.60 to 4.82 uW.
+
+7 Area
+======
+
+The two drawn cells are measured from their layouts. The arrays, drivers
+and decoupling capacitor are not drawn yet, so the macro's area is an
+estimate, with each array unit on a 5 um pitch to leave room for its
+TopMetal1 plate and routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Source
+     - Count
+     - Area (um2)
+   * - sar_comparator
+     - drawn, 54.2 x 75.6 um
+     - 1
+     - 4094
+   * - sar_sampler
+     - drawn, 155.5 x 57.9 um
+     - 2
+     - 17994
+   * - sar_array
+     - estimate, 513 units on a 5 um pitch
+     - 2
+     - 25650
+   * - vref decoupling
+     - four 57.7 um cap_cmim squares
+     - 1
+     - 13317
+   * - sar_driver
+     - estimate, about 5 um2 each
+     - 18
+     - 90
+   * - sar_ctrl
+     - routed core at 40% utilization
+     - 1
+     - 7843
+   * - Sum
+     - 
+     - 
+     - 68988
+
+With about a fifth more for wiring between the blocks, the macro would take about 0.083 mm2.
+
+8 Curves
+========
+
+The curves below are drawn by ``make plots`` from the run folders of the
+run named in section 5, and the layouts by ``make pictures``.
+
+.. figure:: model_spectrum.png
+
+   Model spectrum at the worst corner, 4096 samples, -1 dBFS near Nyquist.
+
+.. figure:: comparator_noise.png
+
+   Comparator input-referred noise against common mode, extracted layout
+   (estimate from .noise over the integration window).
+
+.. figure:: comparator_offset.png
+
+   Comparator offset against common mode, 30 mismatch samples at tt,
+   extracted layout.
+
+.. figure:: dnl_sample.png
+
+   DNL from the model's code density with the arrays of one mismatch
+   sample at tt.
+
+.. figure:: sar_comparator.png
+
+   sar_comparator layout.
+
+.. figure:: sar_sampler.png
+
+   sar_sampler layout.
+
+9 Rows not met
+==============
+
+Every row of the specification was met in the run of section 5, the stretch rows included, so no row is listed as unmet. The model's agreement row was met with no margin at ss_cold and ff_hot, where one of the sixteen codes each differed by 1 LSB (code 981 against 982 for the input at ideal code 972 at ss_cold, and 273 against 274 for ideal code 279 at ff_hot). The arrays, drivers and decoupling capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads in the array.
+
+10 Later versions
+=================
+
+A 12-bit version with redundant weights would follow.

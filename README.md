@@ -26,20 +26,21 @@ clock.
 ## 1 Results
 
 All figures below come from one run: `.ci/run` on a clean clone of commit
-beb09e5 (2026-12-25, 05:38 to 05:57 UTC, 1128 s of wall time on 8 cores),
-whose `signoff run` ended SIGNOFF OPEN for `signoff/devmono.toml` and
-SIGNOFF PASS for `signoff/sar_comparator.toml` and `signoff/sar_sampler.toml`.
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot
-(1.32 V, 85 C). The column "From" says which netlist the figure comes from.
+352e84e (2026-12-25, 07:40 to 08:02 UTC, **1350 s of wall time** on 8
+cores, with a copy of the shared lock beside the clone so that the lock
+check ran). Its `signoff run` ended SIGNOFF PASS for
+`signoff/devmono.toml`, `signoff/sar_comparator.toml` and
+`signoff/sar_sampler.toml`, and `signoff/pending` held no row. The corners
+are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C).
+The column "From" says which netlist or view the figure comes from.
 Extracted means that the comparator and the sampler were simulated as Magic
 extracted them from their layouts (capacitance only), with the arrays and
-drivers from their schematics. Note that signoff's own table labels the rows
-of the models configuration "met on the schematic", although each bench's
-netlist there is the extraction (its cells.spice reads "extracted by
-Magic"). Later runs of `.ci/run` on clean clones of a283a80 (06:08 to
-06:25 UTC, 998 s) and of dec82da (06:27 to 06:43 UTC, 984 s, with a copy of
-the shared lock beside the clone, so that the lock check passed) printed the
-same row figures.
+drivers from their schematics. Model means the real-number SystemVerilog
+model fitted at the same corner from block runs on those netlists. Note that
+signoff's own table labels the rows of the models configuration "met on the
+schematic", although each bench's netlist there is the extraction (its
+cells.spice reads "extracted by Magic"). The datasheet is in
+`doc/datasheet.rst`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,36 +51,46 @@ same row figures.
 | sampler_thd | sampler THD, -1 dBFS near Nyquist (dBc) | at most -66 | -81.96 | -79.36 | -82.01 | extracted | met |
 | sampler_stress | largest terminal-pair voltage of any sampler device, whole sampler run (V) | at most 1.32 | 1.0518 | 1.0682 | 1.0458 | extracted | met |
 | power_analog | analog core power from vdda and vref (uW) | at most 10 | 0.9083 | - | - | extracted | met (tt only, as locked) |
+| power_logic | routed controller power at 1.6 MHz, typical Liberty (uW) | at most 10 | 4.8205 | - | - | routed layout | met |
+| goal power_uw | power_analog plus power_logic (uW) | at most 10 | 5.7288 | - | - | extracted, routed layout | met |
+| sndr | SNDR at -1 dBFS near Nyquist, 4096-sample coherent FFT (dB) | at least 57 | 60.67 | 60.79 | 60.49 | model | met |
+| sndr_stretch | the same, stretch row (dB) | at least 59 | 60.67 | 60.79 | 60.49 | model | met |
+| model_agreement | largest difference between model and transistor codes, sixteen inputs (LSB) | at most 1 | 0 | 1 | 1 | model, extracted | met |
+| dnl_stretch | largest DNL from the model's code density, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.125 | - | - | model, array schematic | met |
+| logic_bench | failed checks of the self-checking bench around the model | 0 | 0 | - | - | RTL in Icarus | met |
+| logic_reset | outputs unknown after reset in Icarus | 0 | 0 | - | - | RTL in Icarus | met |
+| flow_drc | violations after detailed routing of sar_ctrl | 0 | 0 | - | - | routed layout | met |
+| flow_setup_slow, flow_hold_slow | worst slacks, slow Liberty (1.08 V, 125 C), 5% derate (ns) | at least 0 | 9.65, 0.3735 | - | - | routed layout | met |
+| flow_setup_fast, flow_hold_fast | worst slacks, fast Liberty (1.32 V, -40 C), 5% derate (ns) | at least 0 | 9.854, 0.1283 | - | - | routed layout | met |
 | driver_settle | MSB group settled to 0.5 LSB, own row (ns) | at most 150 | 20.55 | 27.38 | 14.17 | schematic | met |
 | lu_b_distance, lu_b_violations | farthest N+ point from a substrate tie, both drawn cells (um); areas beyond 20 um | at most 20; 0 | 10.77; 0 | - | - | layout | met |
 | wide_metal_* | spaces under the wide-metal rules, Metal1, Metal2 to 5, TopMetal2 | 0 | 0 | - | - | layout | met |
 | sar_comparator comp_resolve | the same row on the comparator's own configuration (ns) | at most 150 | 15.31 | 30.09 | 10.32 | extracted | met, DRC and LVS clean |
 | sar_sampler sampler_stress | stress over the short sampler bench, on the sampler's own configuration (V) | at most 1.32 | 1.0511 | 1.068 | 1.0497 | extracted | met, DRC and LVS clean |
-| power_logic | controller power from the routed flow | at most 10 uW | - | - | - | - | not built, pending |
-| sndr | SNDR on the model | at least 57 dB | - | - | - | - | not built, pending |
-| model_agreement | model against transistors | at most 1 LSB | - | - | - | - | not built, pending |
-| logic_bench, logic_reset | self-checking logic bench | 0 failures | - | - | - | - | not built, pending |
-| flow_* | controller flow DRC and slack | 0, at least 0 ns | - | - | - | - | not built, pending |
-| sndr_stretch, dnl_stretch | stretch rows | 59 dB, 0.5 LSB | - | - | - | - | not built, pending |
 
-Both planted faults of this stage were caught in the same run: the
-bootstrap capacitor given a tenth of its side fails sampler_thd, and the
-comparator's substrate tie strip left out of its layout script fails DRC.
-Other figures that the run printed are listed below.
+All four planted faults were caught in the same run. Crossing the outputs
+of the p-side drivers of the 128-unit and 64-unit groups in sar_core drops
+the model's SNDR to 19.88 dB (sndr). Clearing the comparator enable one
+cycle late in sar_ctrl gives 80 failures on the logic bench (logic_bench).
+The bootstrap capacitor given a tenth of its side fails sampler_thd
+(-6.11 dBc at ss_cold), and the comparator's substrate tie strip left out
+of its layout script fails DRC. Other figures that the run printed are
+listed below.
 
 | Figure | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| model SFDR (dB) | - | 80.28 | 76.20 | 77.91 |
+| model ENOB (bits) | - | 9.786 | 9.805 | 9.755 |
+| dc gain error, transistors against the fitted model (%) | model within 0.2 | 2.214, 2.230 | 2.118, 2.123 | 2.277, 2.341 |
 | sampler droop over the hold (LSB) | at most 0.25 at ff_hot | 0.020 | -0.002 | 0.099 |
 | sampler track edge, sample rising to the switch conducting (ns) | well inside 2.4 us | 2.62 | 3.67 | 2.02 |
 | current into vref while vref is held at 0 V (uA) | - | 0.048 | 0.039 | 0.056 |
 | dc first conversion after reset, error (LSB) | - | 0.089 | 0.214 | 0.205 |
-| dc gain error (%) | - | 2.214 | 2.118 | 2.277 |
 | dc offset (LSB) | - | -0.084 | -0.206 | -0.087 |
 | dc power, vdda and vref (uW) | - | 0.401, 0.508 | 0.330, 0.547 | 0.519, 0.544 |
 | comparator preamplifier gain at common mode 0 V | at least 4 | 8.62 | 11.89 | 8.17 |
 | comparator noise with the latch term at common mode 0 V (uV rms) | - | 168.6 | 120.9 | 210.2 |
-| comparator input capacitance while evaluating (fF) | at most 300 | 113.9 | 110.9 | 117.4 |
-| dc transient, ngspice analysis time (s) | - | 754 | 697 | 794 |
+| dc transient, ngspice analysis time (s) | - | 790 | 678 | 738 |
 
 The sixteen-input test under mismatch (`make mc SEED=7`, run on the cells of
 beb09e5 on 2026-12-25, extracted comparator and sampler) gave a code error
