@@ -39,7 +39,10 @@ drivers from their schematics. Model means the real-number SystemVerilog
 model fitted at the same corner from block runs on those netlists. Note that
 signoff's own table labels the rows of the models configuration "met on the
 schematic", although each bench's netlist there is the extraction (its
-cells.spice reads "extracted by Magic"). The datasheet is in
+cells.spice reads "extracted by Magic"). A second run of `.ci/run` on a
+clean clone of 8b67040 (08:24 to 08:47 UTC, **1362 s**, lock copy beside
+it) also ended SIGNOFF PASS for all three configurations, and its
+values.csv files were identical to the first run's. The datasheet is in
 `doc/datasheet.rst`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
