@@ -304,8 +304,7 @@ def main() -> int:
     if fitted:
         values, printed = fitted
         params.print_parameters(values, printed)
-        transistor = [int(line.split("=")[1]) for line in report if line.startswith(("first_code", "code_"))
-                      and not line.startswith("code_error")]
+        _, transistor = waves.conversion_codes(table_waves, len(ideal), vdd, CONVERSION)
         model_codes = run_model(folder / "model" / "params.txt", folder / "model_codes", inputs=vd_list, noise=False)
         for line in model_comparison(ideal, transistor, list(model_codes)):
             print(line)

@@ -43,6 +43,21 @@ def value_at(time: np.ndarray, value: np.ndarray, when: float) -> float:
     return float(np.interp(when, time, value))
 
 
+def conversion_codes(table: dict, count: int, vdd: float, conversion: float) -> tuple[np.ndarray, list[int]]:
+    """The end of each conversion (done rising) and the code on data a quarter cycle later."""
+    time = table["time"]
+    threshold = vdd / 2
+    done = rising_edges(time, table["done"], threshold)
+    if len(done) != count:
+        raise ValueError(f"{len(done)} conversions ended, expected {count}")
+    measured = []
+    for edge in done:
+        levels = [value_at(time, table[f"data{bit}"], edge + 0.25 * conversion / 16)
+                  for bit in range(codes.BITS - 1, -1, -1)]
+        measured.append(codes.bits_to_code(levels, threshold))
+    return done, measured
+
+
 def score_conversions(table: dict, ideal: list[int], vdd: float, vref: float,
                       start: float, conversion: float) -> list[str]:
     """Figures of the dc bench as 'name = value' lines.
@@ -51,15 +66,7 @@ def score_conversions(table: dict, ideal: list[int], vdd: float, vref: float,
     """
     time = table["time"]
     threshold = vdd / 2
-    done = rising_edges(time, table["done"], threshold)
-    if len(done) != len(ideal):
-        raise ValueError(f"{len(done)} conversions ended, expected {len(ideal)}")
-
-    measured = []
-    for edge in done:
-        levels = [value_at(time, table[f"data{bit}"], edge + 0.25 * conversion / 16)
-                  for bit in range(codes.BITS - 1, -1, -1)]
-        measured.append(codes.bits_to_code(levels, threshold))
+    done, measured = conversion_codes(table, len(ideal), vdd, conversion)
 
     fit = codes.fit_codes(ideal[1:], measured[1:])
     first_error = measured[0] - fit.predict(ideal[0])

@@ -22,10 +22,9 @@ from pathlib import Path
 
 from measure import comp_noise
 from model.paramfile import CM_LABELS
-from model.params import spiceinit
+from model.params import STDCELLS, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 NOISE_DECK = ROOT / "benches" / "comp_noise.sp"
 OFFSET_DECK = ROOT / "benches" / "comp_offset.sp"
 

@@ -21,6 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.codes import code_centre
 from model import paramfile
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,8 +39,7 @@ IDLE = 7e-6                # hold after the last conversion, for the droop
 BOLTZMANN = 1.380649e-23
 
 # cap_cmim 3.0 x 3.0 um: 1.5 fF/um2 and 40 aF/um of edge
-UNIT_FARAD = 1.5e-3 * 9.0 + 40e-6 * 12.0
-UNIT_FARAD = UNIT_FARAD * 1e-12
+UNIT_FARAD = (1.5 * 9.0 + 40e-3 * 12.0) * 1e-15
 CAP_CORNER = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
 # Two conversions whose decisions alternate, codes 682 and 341: each moves
@@ -52,10 +52,6 @@ CONVERSIONS = (
 
 
 # ---------------------------------------------------------------- steps deck
-
-def code_centre(code: int, vref: float) -> float:
-    return (code - 511.5) * 2.0 * vref / 1024
-
 
 def pulses(intervals: list[tuple[float, float]], level: float) -> str:
     """PWL text of a 0-to-level signal, high over each (rise, fall) interval."""
@@ -72,8 +68,7 @@ def conversion_start(index: int) -> float:
 def read_times(index: int) -> list[float]:
     """Before each of the ten decisions, then in the idle cycle 15."""
     start = conversion_start(index)
-    times = [start + (cycle + 0.5) * CYCLE - READ_EARLY for cycle in range(5, 16)]
-    return times
+    return [start + (cycle + 0.5) * CYCLE - READ_EARLY for cycle in range(5, 16)]
 
 
 def droop_times() -> tuple[float, float]:
