@@ -42,7 +42,9 @@ schematic", although each bench's netlist there is the extraction (its
 cells.spice reads "extracted by Magic"). A second run of `.ci/run` on a
 clean clone of 8b67040 (08:24 to 08:47 UTC, **1362 s**, lock copy beside
 it) also ended SIGNOFF PASS for all three configurations, and its
-values.csv files were identical to the first run's. The datasheet is in
+values.csv files were identical to the first run's, as were those of a
+third run, on a clean clone of d30894a (08:51 to 09:14 UTC, 1362 s), after
+the model's runs were made to share code with the rest of the project. The datasheet is in
 `doc/datasheet.rst`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
