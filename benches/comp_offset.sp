@@ -2,10 +2,12 @@ comp_offset: sar_comparator untrimmed offset against common mode, bisection
 * ----------------------------------------------------------------------------
 * comp_offset.sp: comparator offset search over common mode
 * ----------------------------------------------------------------------------
-* At each common mode the differential input is bisected over +-10 mV in 13
-* steps (2.4 uV), one decision per step from a fresh power-up.  The preamplifier
-* gain is then taken at the trip point +-0.5 mV, from the differential of the
-* preamplifier outputs at the moment the latch fires (first latch node at vdd/2).
+* At the first common mode the differential input is bisected over +-10 mV in
+* 10 steps, and at each later one over +-1.25 mV about the trip point before it
+* in 7 steps, one decision per step from a fresh power-up.  Either way the last
+* interval is 19.5 uV wide, so the shift is known to 20 uV, a fiftieth of the
+* 1 mV row.  A trip point within one interval of its window's edge fails the
+* run; past the narrow window the shift is above 1.25 mV in any case.
 * Common mode label 62 stands for 62.5 mV.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -46,17 +48,26 @@ xln   loadn outn vdd 0 sg13g2_buf_2
 set failed = 0
 setplot const
 let offsets = vector(5)
-let gains   = vector(5)
 let index   = 0
 
 foreach label 0 62 125 250 500
 
   * bisection
   setplot const
-  let low  = -10m
-  let high = 10m
+  if index = 0
+    let low   = -10m
+    let high  = 10m
+    let steps = 10
+  else
+    let low   = offsets[index - 1] - 1.25m
+    let high  = offsets[index - 1] + 1.25m
+    let steps = 7
+  end
+  let edge = (high - low)/2^steps
+  let first = low
+  let last  = high
   let step = 0
-  while step lt 13
+  while step lt steps
     let middle = (low + high)/2
     set value = "$&middle"
     alterparam cml = $label
@@ -85,47 +96,12 @@ foreach label 0 62 125 250 500
     let step = step + 1
   end
   let trip = (low + high)/2
-  if abs(trip) gt 9.9m
-    echo "comp_offset: trip point at the search limit for cm $label mV"
+  if trip lt first + edge | trip gt last - edge
+    echo "comp_offset: trip point at the edge of its search window for cm $label mV"
     set failed = 1
   end
   let offsets[index] = trip
 
-  * gain at the trip point
-  let differential = vector(2)
-  let side = 0
-  foreach sign 1 -1
-    let drive = trip + $sign*0.5m
-    set value = "$&drive"
-    alterparam vd = $value
-    reset
-    save v(xdut.dip) v(xdut.din) v(xdut.lp) v(xdut.ln) v(vdd)
-    tran 0.2n 120n
-    let half = v(vdd)[length(v(vdd))-1]/2
-    let fire = -1
-    if $sign = 1
-      meas tran fire when v(xdut.lp)=half fall=1
-    else
-      meas tran fire when v(xdut.ln)=half fall=1
-    end
-    let spread = 0
-    let rising = -9
-    let falling = -9
-    if fire gt 0
-      meas tran rising find v(xdut.dip) at=fire
-      meas tran falling find v(xdut.din) at=fire
-      let spread = rising - falling
-    else
-      echo "comp_offset: latch did not fire at cm $label mV"
-      set failed = 1
-    end
-    set spread = "$&spread"
-    setplot const
-    destroy all
-    let differential[side] = $spread
-    let side = side + 1
-  end
-  let gains[index] = (differential[0] - differential[1])/1m
   let index = index + 1
 end
 
@@ -134,9 +110,7 @@ if $failed = 0
   let index = 0
   foreach label 0 62 125 250 500
     let offset = offsets[index]*1e3
-    let gain = gains[index]
     echo "offset_mv_cm$label = $&offset"
-    echo "gain_cm$label = $&gain"
     let index = index + 1
   end
   let shift = (vecmax(offsets) - vecmin(offsets))*1e3

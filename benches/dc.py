@@ -6,9 +6,12 @@
 Writes one ngspice deck around sar_core and the controller's cosimulation,
 runs it once, and prints the codes against their ideal codes, the code
 error, gain, offset, analog power and the vref droop at each decision.
-Beside the transistor run, the model is fitted at the same corner from its
-block runs, converts the same inputs with its noise off, and its largest
-code difference from the transistors is printed as model_error_lsb.
+After the transistor run, the model is fitted at the same corner from its
+block runs and converts the same inputs with its noise off. Its largest
+code difference from the transistors is printed as model_error_lsb, and
+its gain and offset against the transistors' as model_gain_diff_pct and
+model_offset_diff_lsb (see model_comparison). Everything runs one
+simulation at a time, because signoff counts the bench as one run.
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set, or
 by make with the same variables.
 """
@@ -17,12 +20,10 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
+from harness import board
+from harness.board import standalone
 from measure import codes
 from measure import waves
 from model import params
@@ -36,32 +37,64 @@ CYCLES = 16
 CONVERSION = CYCLES * CYCLE
 RESET_CYCLES = 8
 SYNC_EDGES = 3      # clock edges from reset release to the start of cycle 0
-RAMP = 1e-6
-SOURCE_OHMS = 1e3
 COMMON_MODE = 0.5
 BITS = codes.BITS
 STEPS = 9
+SCORED = 16         # in-range inputs a case file must hold after the first
+PIN_FLOOR = -0.05   # lowest input pin voltage, V
 
 
 # ---------------------------------------------------------------- cases
 
-def read_cases(path: Path = CASES) -> tuple[int, list[int]]:
+VOLTS = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*V$")
+
+
+def read_input(text: str, vref: float) -> float:
+    """One input: an ideal code (its centre) or a differential voltage such as -1.05 V."""
+    if re.fullmatch(r"\d+", text):
+        return codes.code_centre(int(text), vref)
+    found = VOLTS.match(text)
+    if not found:
+        raise ValueError(f"'{text}' is neither a code nor a voltage")
+    return float(found.group(1))
+
+
+def read_cases(path: Path, vref: float) -> list[float]:
+    """Differential inputs in volts, the first conversion after power-up first."""
+    path = Path(path)
     first = None
     table = []
     for line in path.read_text().splitlines():
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
-        words = line.split()
-        if words[0] == "first" and len(words) == 2:
-            first = int(words[1])
-        elif len(words) == 1:
-            table.append(int(words[0]))
-        else:
-            raise ValueError(f"{path.name}: cannot read '{line}'")
-    if first is None or len(table) != 16:
-        raise ValueError(f"{path.name}: needs a first code and sixteen codes, got {len(table)}")
-    return first, table
+        words = line.split(maxsplit=1)
+        try:
+            if words[0] == "first" and len(words) == 2:
+                if first is not None:
+                    raise ValueError("a second first conversion")
+                first = read_input(words[1], vref)
+            else:
+                table.append(read_input(line, vref))
+        except ValueError as error:
+            raise ValueError(f"{path.name}: cannot read '{line}': {error}") from None
+    if first is None:
+        raise ValueError(f"{path.name}: no first conversion")
+    inputs = [first] + table
+    for vd in inputs:
+        if COMMON_MODE - abs(vd) / 2 < PIN_FLOOR:
+            raise ValueError(f"{path.name}: {vd:+.4f} V takes an input pin below {PIN_FLOOR} V")
+    try:
+        codes.score_codes(inputs, [codes.ideal_code(vd, vref) for vd in inputs], vref)
+    except ValueError as error:
+        raise ValueError(f"{path.name}: {error}") from None
+    scored = [vd for vd in table if not codes.over_range(vd)]
+    if len(scored) < SCORED:
+        raise ValueError(f"{path.name}: needs a first conversion and at least {SCORED} inputs in range, got {len(scored)}")
+    labels = [waves.label(vd, vref) for vd in table]
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"{path.name}: an input is given twice")
+    return inputs
 
 
 # ---------------------------------------------------------------- deck
@@ -82,9 +115,10 @@ def input_pwl(vd_list: list[float], start: float) -> tuple[str, str]:
 
 
 def deck(header: str, netlist: str, vdd: float, vref: float, vd_list: list[float],
-         core: Path = ROOT / "netlist" / "sar_core.spice", duty: float = 0.5) -> tuple[str, float]:
-    release = RESET_CYCLES * CYCLE + 0.5 * CYCLE
-    start = (RESET_CYCLES + SYNC_EDGES) * CYCLE
+         core: Path = ROOT / "netlist" / "sar_core.spice", duty: float = 0.5,
+         reset_cycles: int = RESET_CYCLES) -> tuple[str, float]:
+    release = reset_cycles * CYCLE + 0.5 * CYCLE
+    start = (reset_cycles + SYNC_EDGES) * CYCLE
     stop = start + len(vd_list) * CONVERSION + 2 * CYCLE
     pwl_p, pwl_n = input_pwl(vd_list, start)
     dp = " ".join(f"dp{bit}" for bit in range(STEPS - 1, -1, -1))
@@ -99,24 +133,13 @@ def deck(header: str, netlist: str, vdd: float, vref: float, vd_list: list[float
 .param vdd={vdd} vref={vref}
 
 * ---------------------------------------------------------------- supplies
-vdda_src vdda_pin 0 pwl(0 0 {RAMP:.3e} {vdd})
-vdda_sense vdda_pin vdda 0
-vddd_src vddd 0 pwl(0 0 {RAMP:.3e} {vdd})
+{board.supplies(vdd, sense=True)}
 
 * ---------------------------------------------------------------- reference, board to core
-vref_src vref_board_src 0 pwl(0 0 {RAMP:.3e} {vref})
-rref_src vref_board_src vref_board 10
-cref_board vref_board cref_esr 100n
-rref_esr cref_esr 0 0.1
-rref_pin vref_board vref_bond 1
-lref_pin vref_bond vref_pin 2n
-vref_sense vref_pin vref_core 0
+{board.reference(vref, sense=True)}
 
 * ---------------------------------------------------------------- inputs through 1 kohm
-vinp_src vinp_src 0 pwl({pwl_p})
-vinn_src vinn_src 0 pwl({pwl_n})
-rinp vinp_src vinp {SOURCE_OHMS:g}
-rinn vinn_src vinn {SOURCE_OHMS:g}
+{board.inputs(pwl_p, pwl_n)}
 
 * ---------------------------------------------------------------- clock and reset
 vclk_src clk_src 0 pulse(0 {vdd} 0 2n 2n {duty * CYCLE - 2e-9:.4e} {CYCLE:.4e})
@@ -148,60 +171,6 @@ wrdata dc_waves.txt v(done) v(comp_clk) v(vref_core) e_vdda e_vref {' '.join(f'v
 
 
 # ---------------------------------------------------------------- run
-
-def cell_netlists(config: dict | None = None) -> dict[str, Path]:
-    """Netlist of every library cell as signoff simulates it: the schematic, or its extraction once the cell has a layout."""
-    if config is None:
-        config = tomllib.loads((ROOT / "signoff" / "devmono.toml").read_text())
-    library = config["library"]
-    own = {cell["name"]: cell for cell in config.get("cell", [])}
-    netlists = {}
-    for cell in library["cells"]:
-        if own.get(cell, {}).get("layout", library.get("layout", "")):
-            path = ROOT / "build" / "extracted" / f"{cell}.spice"
-        else:
-            path = ROOT / own.get(cell, {}).get("schematic", library["schematic"]).format(cell=cell)
-        if not path.is_file():
-            raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing (make netlists, make pex)")
-        netlists[cell] = path
-    return netlists
-
-
-def standalone(corner_name: str, seed: int | None, variant: str = "") -> None:
-    """Set up the SIGNOFF_* variables for a run outside signoff (make tt, corners, mc)."""
-    limits = tomllib.loads((ROOT / "signoff" / "devmono.limits.toml").read_text())
-    corners = {corner["name"]: corner for corner in limits["corner"]}
-    if corner_name not in corners:
-        raise SystemExit(f"dc: no corner {corner_name}; the corners are {', '.join(corners)}")
-    corner = corners[corner_name]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    mismatch = "_mismatch" if seed is not None else ""
-    process = corner["process"]
-    header = [
-        f"* {corner_name}{' mismatch seed ' + str(seed) if seed is not None else ''}",
-        f".lib {models}/cornerMOSlv.lib mos_{process}{mismatch}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}{mismatch}",
-        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{process}",
-        f".option seed={seed if seed is not None else 1} reltol=1e-4 method=gear",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-        f".param vref={corner['params']['vref']}",
-    ]
-    folder = ROOT / "build" / "dc" / (corner_name + (f"_seed{seed}" if seed is not None else "") + variant)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text("\n".join(header) + "\n")
-    try:
-        netlists = cell_netlists()
-    except FileNotFoundError as error:
-        raise SystemExit(f"dc: {error}")
-    (folder / "cells.spice").write_text("".join(path.read_text() for path in netlists.values()))
-    os.environ.update(SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
-                      SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_VDD=str(corner["vdd"]),
-                      SIGNOFF_VREF=str(corner["params"]["vref"]))
-
 
 def cosim_hookup(folder: Path) -> None:
     """Copy the controller's hookup and .vvp into the run folder.
@@ -255,20 +224,33 @@ def main() -> int:
     parser.add_argument("--missing-unit", action="store_true",
                         help="run with one unit capacitor removed from the p array's 256-unit group")
     parser.add_argument("--no-model", action="store_true", help="leave out the model's fit and comparison")
+    parser.add_argument("--cases", type=Path, default=CASES,
+                        help="case file of inputs (default tests/cases/dc_inputs.txt)")
+    parser.add_argument("--reset-cycles", type=int, default=RESET_CYCLES,
+                        help=f"clock cycles with rst_n low after power-up (default {RESET_CYCLES})")
+    parser.add_argument("--variant", default="", help="with --corner: suffix of the run folder's name")
     args = parser.parse_args()
     if not 0.3 <= args.duty <= 0.7:
         parser.error("--duty must lie between 0.3 and 0.7")
+    if args.reset_cycles < 1:
+        parser.error("--reset-cycles must be at least 1")
+    if args.variant and not re.fullmatch(r"\w+", args.variant):
+        parser.error("--variant takes letters, digits and underscores only")
     if args.corner:
-        variant = (f"_duty{round(args.duty * 100)}" if args.duty != 0.5 else "") + ("_missing_unit" if args.missing_unit else "")
+        variant = "".join([
+            f"_duty{round(args.duty * 100)}" if args.duty != 0.5 else "",
+            "_missing_unit" if args.missing_unit else "",
+            f"_{args.cases.stem.removeprefix('dc_')}" if args.cases.resolve() != CASES else "",
+            f"_reset{args.reset_cycles}" if args.reset_cycles != RESET_CYCLES else "",
+            f"_{args.variant}" if args.variant else "",
+        ])
         standalone(args.corner, args.seed, variant)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
-    first, table = read_cases()
-    ideal = [first] + table
-    vd_list = [codes.code_centre(code, vref) for code in ideal]
+    vd_list = read_cases(args.cases, vref)
 
     core = ROOT / "netlist" / "sar_core.spice"
     if args.missing_unit:
@@ -276,18 +258,12 @@ def main() -> int:
         netlist = str(cells_copy)
         print(f"missing unit: {removed} removed from the 256-unit group of the p array")
 
-    text, start = deck(header, netlist, vdd, vref, vd_list, core, args.duty)
+    text, start = deck(header, netlist, vdd, vref, vd_list, core, args.duty, args.reset_cycles)
     (folder / "dc.sp").write_text(text)
     cosim_hookup(folder)
     spiceinit(folder)
 
-    # the model's block runs go beside the long transistor run
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        fitting = None
-        if not (args.no_model or args.missing_unit):
-            fitting = pool.submit(params.run, folder / "model", Path(os.environ["SIGNOFF_HEADER"]), Path(netlist))
-        result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True)
-        fitted = fitting.result() if fitting else None
+    result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     log = result.stdout + result.stderr
     cosim_failed = any(text in log for text in ("Unable to open input file", "mismatched XSPICE"))
@@ -298,28 +274,53 @@ def main() -> int:
 
     columns = ["done", "comp_clk", "vref_core", "e_vdda", "e_vref"] + [f"data{bit}" for bit in range(BITS - 1, -1, -1)]
     table_waves = waves.read_wrdata(folder / "dc_waves.txt", columns)
-    report = waves.score_conversions(table_waves, ideal, vdd, vref, start, CONVERSION)
-    for line in report:
+    for line in waves.score_conversions(table_waves, vd_list, vdd, vref, CONVERSION):
+        print(line, flush=True)
+    if args.no_model or args.missing_unit:
+        return 0
+
+    # model fit after the transistor run, so that one simulation runs at a time
+    values, printed = params.run(folder / "model", Path(header), Path(netlist))
+    params.print_parameters(values, printed)
+    _, transistor = waves.conversion_codes(table_waves, len(vd_list), vdd, CONVERSION)
+    scored = [vd for vd in vd_list[1:] if not codes.over_range(vd)]
+    model_codes = run_model(folder / "model" / "params.txt", folder / "model_codes",
+                            inputs=vd_list + list(codes.dithered(scored, vref)), noise=False)
+    for line in model_comparison(vd_list, vref, transistor, list(model_codes)):
         print(line)
-    if fitted:
-        values, printed = fitted
-        params.print_parameters(values, printed)
-        _, transistor = waves.conversion_codes(table_waves, len(ideal), vdd, CONVERSION)
-        model_codes = run_model(folder / "model" / "params.txt", folder / "model_codes", inputs=vd_list, noise=False)
-        for line in model_comparison(ideal, transistor, list(model_codes)):
-            print(line)
     return 0
 
 
-def model_comparison(ideal: list[int], transistor: list[int], model: list[int]) -> list[str]:
-    """Model codes beside the transistors' codes; the first conversion is printed, not scored."""
-    if not len(ideal) == len(transistor) == len(model) == 17:
-        raise ValueError(f"expected 17 codes each, got {len(ideal)}, {len(transistor)} and {len(model)}")
-    lines = [f"model_first_code = {model[0]}"]
-    lines += [f"model_code_{want} = {got}" for want, got in zip(ideal[1:], model[1:])]
-    errors = [abs(a - b) for a, b in zip(transistor[1:], model[1:])]
-    lines.append(f"model_first_error_lsb = {abs(transistor[0] - model[0])}")
-    lines.append(f"model_error_lsb = {max(errors)}")
+def model_comparison(inputs: list[float], vref: float, transistor: list[int], model: list[int]) -> list[str]:
+    """Model codes beside the transistors' codes, and the two lines against each other.
+
+    model holds the model's codes on the bench's inputs, then its codes on
+    the in-range inputs after the first, each dithered over one LSB
+    (codes.dithered). The transistors' line is the bench's own fit through
+    their codes. The model's line goes through the mean code over each
+    input's dither, which resolves its gain and offset to a few hundredths
+    of an LSB. The first conversion is printed, not scored.
+    """
+    scored = [vd for vd in inputs[1:] if not codes.over_range(vd)]
+    count = len(inputs)
+    if len(transistor) != count or len(model) != count + len(scored) * codes.DITHER_POINTS:
+        raise ValueError(f"expected {count} transistor codes and {count} + {len(scored)} x {codes.DITHER_POINTS} "
+                         f"model codes, got {len(transistor)} and {len(model)}")
+    direct, dither = model[:count], model[count:]
+    transistor_line = codes.score_codes(inputs, transistor, vref).fit
+    model_line = codes.dithered_line(scored, dither, vref)
+    gain_diff, offset_diff = codes.line_difference(model_line, transistor_line)
+
+    lines = [f"model_first_code = {direct[0]}"]
+    lines += [f"model_code_{waves.label(vd, vref)} = {got}" for vd, got in zip(inputs[1:], direct[1:])]
+    lines.append(f"model_first_error_lsb = {abs(transistor[0] - direct[0])}")
+    lines.append(f"model_error_lsb = {max(abs(a - b) for a, b in zip(transistor[1:], direct[1:]))}")
+    lines += [
+        f"model_gain_error_pct = {100 * (model_line.gain - 1):.4f}",
+        f"model_offset_lsb = {model_line.offset_lsb:.4f}",
+        f"model_gain_diff_pct = {gain_diff:.4f}",
+        f"model_offset_diff_lsb = {offset_diff:.4f}",
+    ]
     return lines
 
 

@@ -18,13 +18,14 @@ from pathlib import Path
 
 import numpy as np
 
+from harness.board import standalone
 from measure import linearity
 from model import paramfile
 from model.params import header_corner, spiceinit
 from model.run import run_model
 
 FREQUENCY = 1e6
-HITS_PER_CODE = 64
+HITS_PER_CODE = 32
 OVER_RANGE = 1.02
 GROUPS = paramfile.GROUPS
 
@@ -85,8 +86,7 @@ def main() -> int:
     parser.add_argument("--seed", type=int, help="with --corner: mismatch models with this seed")
     args = parser.parse_args()
     if args.corner:
-        from benches import dc
-        dc.standalone(args.corner, args.seed, "_dnl")
+        standalone(args.corner, args.seed, "_dnl")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     _, vref, temp, _ = header_corner(header)

@@ -71,18 +71,19 @@ def run_flow(folder: Path) -> dict[str, Path]:
     return paths
 
 
-def measure(kind: str, corner: str, paths: dict[str, Path], folder: Path, **extra) -> dict[str, str]:
+def measure(kind: str, corner: str, paths: dict[str, Path], folder: Path,
+            liberty: Path | None = None, name: str = "", **extra) -> dict[str, str]:
     env = dict(os.environ)
     env.update({
         "MEASURE": kind,
         "CORNER":  corner,
-        "LIBERTY": str(kit_views() / "lib" / LIBERTY[corner]),
+        "LIBERTY": str(liberty or kit_views() / "lib" / LIBERTY[corner]),
         "ODB":     str(paths["results"] / "6_final.odb"),
         "SPEF":    str(paths["results"] / "6_final.spef"),
         "SDC":     str(FLOW / "sar_ctrl.sdc"),
     })
     env.update({key: str(value) for key, value in extra.items()})
-    log = folder / f"{kind}_{corner}.log"
+    log = folder / f"{name or kind}_{corner}.log"
     text = run(f"{kind} at {corner}", ["openroad", "-no_init", "-no_splash", "-threads", "1",
                                        "-exit", FLOW / "measure.tcl"], log, env)
     parts = flow_report.sections(text)
@@ -134,6 +135,110 @@ def simulate(paths: dict[str, Path], folder: Path) -> Path:
     return vcd
 
 
+# ---------------------------------------------------------------- liberty
+class Group:
+    def __init__(self, kind: str, start: int, open_brace: int):
+        self.kind = kind
+        self.start = start
+        self.open = open_brace
+        self.close = -1
+        self.children: list["Group"] = []
+
+    def own_text(self, text: str) -> str:
+        """The group's body without its child groups."""
+        parts, position = [], self.open + 1
+        for child in self.children:
+            parts.append(text[position:child.start])
+            position = child.close + 1
+        parts.append(text[position:self.close])
+        return "".join(parts)
+
+
+def liberty_groups(text: str) -> list[Group]:
+    """Top-level groups of a Liberty text, each with its nested groups."""
+    top: list[Group] = []
+    stack: list[Group] = []
+    statement = 0
+    index = 0
+    while index < len(text):
+        char = text[index]
+        if text.startswith("/*", index):
+            end = text.find("*/", index + 2)
+            if end < 0:
+                raise ValueError("Liberty comment without its end")
+            if not text[statement:index].strip():
+                statement = end + 2
+            index = end + 2
+            continue
+        if char == '"':
+            end = index + 1
+            while end < len(text) and text[end] != '"':
+                end += 2 if text[end] == "\\" else 1
+            if end >= len(text):
+                raise ValueError("Liberty string without its end")
+            index = end + 1
+            continue
+        if char == "{":
+            header = text[statement:index]
+            start = statement + len(header) - len(header.lstrip())
+            match = re.match(r"(\w+)\s*\(", text[start:index])
+            if not match:
+                raise ValueError(f"Liberty group without a name at offset {start}")
+            group = Group(match.group(1), start, index)
+            (stack[-1].children if stack else top).append(group)
+            stack.append(group)
+            statement = index + 1
+        elif char == "}":
+            if not stack:
+                raise ValueError(f"unbalanced '}}' in Liberty at offset {index}")
+            stack.pop().close = index
+            statement = index + 1
+        elif char == ";":
+            statement = index + 1
+        index += 1
+    if stack:
+        raise ValueError("Liberty text ends inside a group")
+    return top
+
+
+def conditional_liberty(text: str) -> tuple[str, int]:
+    """The Liberty text without the unconditional internal power of clock pins.
+
+    OpenSTA adds a clock pin's group without a 'when' to whichever
+    conditional group holds, which charges each clock edge twice. Only a
+    clock pin that also has conditional groups loses its unconditional one.
+    A pin whose only group is unconditional (a clock gate's) keeps it.
+    """
+    removed = []
+
+    def visit(groups: list[Group]):
+        for group in groups:
+            own = group.own_text(text)
+            if group.kind == "pin" and re.search(r"\bclock\s*:\s*\"?true\"?\s*;", own):
+                power = [child for child in group.children if child.kind == "internal_power"]
+                plain = [child for child in power if not re.search(r"\bwhen\s*:", child.own_text(text))]
+                if plain and len(plain) < len(power):
+                    removed.extend(plain)
+            visit(group.children)
+
+    visit(liberty_groups(text))
+    if not removed:
+        raise ValueError("Liberty holds no unconditional clock-pin power beside conditional groups")
+
+    # whole lines go, from the group's indent to its closing brace's newline
+    parts, position = [], 0
+    for group in sorted(removed, key=lambda group: group.start):
+        line_start = text.rfind("\n", 0, group.start) + 1
+        start = line_start if not text[line_start:group.start].strip() else group.start
+        end = group.close + 1
+        if text.startswith("\n", end):
+            end += 1
+        parts.append(text[position:start])
+        position = end
+    parts.append(text[position:])
+    return "".join(parts), len(removed)
+
+
 # ---------------------------------------------------------------- main
 def main() -> int:
     folder = work_folder()
@@ -152,10 +257,19 @@ def main() -> int:
             if corner == "slow":
                 shape = flow_report.design(flow_report.section(parts, "design"))
 
+        # the same activity on the kit's Liberty and on its conditional copy
         vcd = simulate(paths, folder)
         parts = measure("power", "typ", paths, folder, VCD=vcd, SCOPE=SCOPE)
         flow_report.activity(flow_report.section(parts, "activity"))
         figures["power_uw"] = flow_report.total_power_uw(flow_report.section(parts, "power"))
+
+        conditional = folder / LIBERTY["typ"].replace(".lib", "_conditional.lib")
+        text, removed = conditional_liberty((kit_views() / "lib" / LIBERTY["typ"]).read_text())
+        conditional.write_text(text)
+        parts = measure("power", "typ", paths, folder, liberty=conditional, name="power_conditional",
+                        VCD=vcd, SCOPE=SCOPE)
+        flow_report.activity(flow_report.section(parts, "activity"))
+        figures["power_conditional_uw"] = flow_report.total_power_uw(flow_report.section(parts, "power"))
     except (StepError, flow_report.ReportError, OSError, ValueError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -164,9 +278,21 @@ def main() -> int:
     for corner in ("slow", "fast"):
         print(f"setup_slack_{corner}_ns = {figures[f'setup_slack_{corner}_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures[f'hold_slack_{corner}_ns']:.4f}")
+
+    print("power_uw: routed report at typical on the kit's Liberty as it stands, the locked row")
+    print(f"power_conditional_uw: the same design and activity, {removed} unconditional clock-pin "
+          "power groups left out of a copy of that Liberty")
     print(f"power_uw = {figures['power_uw']:.4f}")
-    print(f"cells = {shape['cells']}")
-    print(f"area_um2 = {shape['area_um2']:.1f}")
+    print(f"power_conditional_uw = {figures['power_conditional_uw']:.4f}")
+
+    print("areas: routed database, with fillers and tap cells counted apart from cell_count and cell_area_um2")
+    print(f"cell_count = {shape['logic_count']}")
+    print(f"cell_area_um2 = {shape['logic_area_um2']:.1f}")
+    print(f"filler_count = {shape['filler_count']}")
+    print(f"filler_area_um2 = {shape['filler_area_um2']:.1f}")
+    print(f"tap_count = {shape['tap_count']}")
+    print(f"core_area_um2 = {shape['core_area_um2']:.1f}")
+    print(f"die_area_um2 = {shape['die_area_um2']:.1f}")
     print(f"utilization_pct = {shape['utilization_pct']:.1f}")
     print(f"period_ns = {shape['period_ns']:.1f}")
     return 0

@@ -7,10 +7,10 @@
 .param tconv  = 10u
 .param tcycle = 625n
 .param ttrack = 3.125u
-.param fin    = {100k * 31 / 64}
+.param fin    = {100k * 9 / 19}
 .param afs    = 0.5
 .param am1    = {0.5 * 0.891251}
-.param thold  = {72 * 10u}
+.param thold  = {27 * 10u}
 
 * ---------------------------------------------------------------- supplies
 vdda   vdda   0 pwl(0 0 1u {vdd})
@@ -34,13 +34,14 @@ xshift smp clock vref 0 sg13g2_buf_2
 
 * ---------------------------------------------------------------- inputs
 * conversion 0 power-up with vref late, 1 and 2 DC, 3-6 full scale, 7 step from 50 ohm,
-* 8-71 sine at -1 dBFS, 72 full-scale hold; levels change mid-hold.
+* 8-26 sine at -1 dBFS (9 cycles in 19 conversions), 27 full-scale hold; levels
+* change mid-hold.
 vpdc pdc 0 pwl(0 0  7u 0  7.1u 1  17u 1  17.1u 0  27u 0  27.1u 0.5  67u 0.5  67.1u 0
-+              71u 0  71.001u 1  77u 1  77.1u 0.5  717u 0.5  717.1u 1)
++              71u 0  71.001u 1  77u 1  77.1u 0.5  267u 0.5  267.1u 1)
 vndc ndc 0 pwl(0 0  1u 1  7u 1  7.1u 0  17u 0  17.1u 1  27u 1  27.1u 0.5  67u 0.5  67.1u 1
-+              71u 1  71.001u 0  77u 0  77.1u 0.5  717u 0.5  717.1u 0)
++              71u 1  71.001u 0  77u 0  77.1u 0.5  267u 0.5  267.1u 0)
 vwfs wfs 0 pwl(0 0  27u 0  27.1u 1  67u 1  67.1u 0)
-vwm1 wm1 0 pwl(0 0  77u 0  77.1u 1  717u 1  717.1u 0)
+vwm1 wm1 0 pwl(0 0  77u 0  77.1u 1  267u 1  267.1u 0)
 vsfs sfs 0 sin(0 {afs} {fin})
 vsm1 sm1 0 sin(0 {am1} {fin})
 bsrcp srcp 0 v = v(pdc) + v(wfs) * v(sfs) + v(wm1) * v(sm1)
@@ -121,12 +122,12 @@ xdn0 in0 bn0 vref 0 sar_driver wn=0.15u
 .control
 set num_threads=1
 shell rm -f sampler_nodes.txt
-save v(clock) v(smp) v(vref) v(vdda) i(vsensep) i(vsensen) i(vdda) v(pinp) v(pinn) v(topp) v(topn)
+save v(clock) v(smp) v(vref) v(vdda) i(vsensep) i(vsensen) i(vdda) v(srcp) v(srcn) v(pinp) v(pinn) v(topp) v(topn)
 + v(xsp.vs) v(xsp.upper) v(xsp.mid) v(xsp.gate) v(xsp.boost) v(xsp.cbot) v(xsp.gctl) v(xsp.casc)
 + v(xsp.sample_rc) v(xsp.track_b) v(xsp.track_d) v(xsp.hold) v(xsp.track_e) v(xsp.dis)
 + v(xsn.vs) v(xsn.upper) v(xsn.mid) v(xsn.gate) v(xsn.boost) v(xsn.cbot) v(xsn.gctl) v(xsn.casc)
 + v(xsn.sample_rc) v(xsn.track_b) v(xsn.track_d) v(xsn.hold) v(xsn.track_e) v(xsn.dis)
-tran 2n 730u 0 20n
+tran 2n 280u 0 20n
 let clock = v(clock)
 let sample = v(smp)
 let vref = v(vref)
@@ -135,6 +136,8 @@ let vdda_supply = i(vdda)
 let vss = v(smp) - v(smp)
 let vref_pin_p = i(vsensep)
 let vref_pin_n = i(vsensen)
+let source_p = v(srcp)
+let source_n = v(srcn)
 let vin_p = v(pinp)
 let vin_n = v(pinn)
 let top_p = v(topp)
@@ -170,7 +173,7 @@ let dis_n = v(xsn.dis)
 
 set wr_singlescale
 set wr_vecnames
-wrdata sampler_nodes.txt clock sample vref vdda vdda_supply vss vref_pin_p vref_pin_n vin_p vin_n top_p top_n
+wrdata sampler_nodes.txt clock sample vref vdda vdda_supply vss vref_pin_p vref_pin_n source_p source_n vin_p vin_n top_p top_n
 + vs_p vs_n upper_p upper_n mid_p mid_n gate_p gate_n boost_p boost_n cbot_p cbot_n gctl_p gctl_n casc_p casc_n
 + sample_rc_p sample_rc_n track_b_p track_b_n track_d_p track_d_n hold_p hold_n
 + track_e_p track_e_n dis_p dis_n

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from harness.board import standalone
 from measure import spectrum
 from model import params
 from model.run import run_model
@@ -39,8 +40,7 @@ def main() -> int:
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     args = parser.parse_args()
     if args.corner:
-        from benches import dc
-        dc.standalone(args.corner, None, "_sndr")
+        standalone(args.corner, None, "_sndr")
     folder = Path(os.environ["SIGNOFF_DIR"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     values, printed = params.run(folder / "model", Path(os.environ["SIGNOFF_HEADER"]),

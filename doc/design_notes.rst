@@ -307,6 +307,42 @@ time follows the machine's load. The run time is not a row of the
 specification. It is recorded in the README with each CI run, and the
 bench's own time-out is 20 minutes.
 
+4.2 CI too slow for a two-core machine
+---------------------------------------
+
+Pinned to two cores on a quiet machine, CI on a clean clone of 40b3051 took
+3759 s of wall time and 116 minutes of CPU, and dc took 16.6 of its 20
+minutes at tt; with other jobs on the machine dc did not finish at any
+corner. The three configurations ran side by side, each signoff counted dc
+and sndr as one run while each started up to four ngspice runs of its own
+(the transistor run beside the model's block runs), so about thirteen runs
+shared the cores. Now the configurations run one after another with one
+signoff worker per core that CI may use, every command bench starts its
+simulations one at a time, and the CPU that bought nothing was cut: the
+comparator offset search stops after a fixed count of bisection steps at a
+20 uV resolution, the preamplifier gain that the offset deck took for an
+unused model parameter is gone (6.4), the sampler's distortion record is 19
+conversions and 9 sine cycles in place of 64 and 31, the DNL ramp gives 32
+conversions a code in place of 64, and the driver fault is aimed at a short
+row of its own (core_weight_error) in place of sndr's model fit. The run
+times of each bench are in the README, from the CI run of this change.
+
+4.3 Over-range judged by the code
+---------------------------------
+
+dc fitted its line through every code, so a run with inputs beyond the range
+gave codes 0 and 1023, right for those inputs, and a code error of 7 LSB.
+Excusing an input by its own code would instead hide a lost range: with a
+top-plate parasitic of 12% the end inputs would clip and drop out of the fit.
+dc now decides from the input (measure/codes.py): every input within
++-0.926 V, the range that the top plates' 8% budget keeps, is fitted and
+scored; an input beyond +-0.95 V must give 0 or 1023 and is followed by a
+scored conversion; a case file with an input between the two is refused.
+Run outside CI at tt with -1.05 V and +1.05 V among the sixteen inputs
+(``python3 -m benches.dc --corner tt --cases tests/cases/dc_over_range.txt``,
+2026-12-25), both gave their rail code, the conversions after them lay
+0.219 LSB from the line at most, and the code error was 0.418 LSB.
+
 5 Bottom-plate driver
 =====================
 
@@ -352,16 +388,67 @@ transistors. hd3 now takes the harmonic's whole magnitude with the sign of
 its in-phase part, so the model's third harmonic matches the short sine
 run's level (-82.2 dBc at tt, -79.2 dBc at ss_cold).
 
+6.3 Model sampling at the clock edge
+------------------------------------
+
+The transistors' held plates trail the input, because the source and the
+input rppd charge the array through the switch, while the model took the
+input at the clock edge; near Nyquist its codes then differed from the
+transistors' on the same sine by up to 11 LSB, though the SNDR was alike.
+The model's sampler run now measures the aperture delay, the phase of the
+held fundamental against the source's own sine read at the same edges, and
+the model's run harness gives each conversion the input as it was that long
+before the sampling instant (76.6 ns at tt, ``python3 -m benches.sndr
+--corner tt``, 2026-12-25). Its first version took the delay only from the
+second conversion on, because the harness counts time from the first
+sampling edge and had none yet when the first input was set; the model test
+on a sine near Nyquist found it, and the first conversion now starts one
+delay before time zero.
+
+6.4 Comparator gain fitted and never used
+-----------------------------------------
+
+The model's parameter file carried the preamplifier gain at each common
+mode, which the offset deck measured with two more transient runs a common
+mode, and the model read it and never used it, since both noise figures are
+already input-referred by the noise bench. The parameter and its runs are
+removed; the noise bench's own gain still refers the latch noise.
+
+6.5 Nyquist bin counted twice
+-----------------------------
+
+measure/spectrum.py doubled every bin of the one-sided spectrum, the Nyquist
+bin of an even record too, which holds one bin of the two-sided spectrum, so
+noise or a spur there counted twice. It now counts once; a test puts power
+at Nyquist and one bin below it and reads the same.
+
 7 Controller
 ============
 
 7.1 Controller power over its budget
 ------------------------------------
 
-The first routed controller drew 5.60 uW at typical with the flow's stock
-settings, over the 5.0 uW that the power budget gives it, and the clock tree
-took about a sixth of it. The tree now uses the kit's smallest buffer
-(CTS_BUF_LIST = sg13g2_buf_1) and synthesis maps for area (ABC_AREA = 1),
-which costs no slack at 1.6 MHz. The controller then drew 4.82 uW
-(``make flow``, 2026-12-25), with activity from a gate-level run of 64
-conversions. No constraint was removed and the clock was not relaxed.
+The first routed controller, with the flow's stock settings, drew more than
+the 5.0 uW that the power budget gives it, and the clock tree took about a
+sixth of it; that run was not kept, so its figure is not given. The tree now
+uses the kit's smallest buffer (CTS_BUF_LIST = sg13g2_buf_1) and synthesis
+maps for area (ABC_AREA = 1), which costs no slack at 1.6 MHz. The
+controller then drew 4.82 uW (``make flow``, 2026-12-25), with activity from
+a gate-level run of 64 conversions. No constraint was removed and the clock
+was not relaxed.
+
+7.2 Clock power counted twice by the report
+-------------------------------------------
+
+The routed report charges an idle flip-flop far more than its transistors
+draw. The kit's Liberty gives each flip-flop's clock pin an unconditional
+internal-power group beside the conditional ones, and OpenSTA adds both. On
+one sg13g2_dfrbpq_1 clocked at 1.6 MHz at tt, OpenSTA with the kit's
+Liberty gave 102.6 nW with D high and 85.5 nW with D low, the same with the
+unconditional groups left out of a copy of the Liberty 51.9 and 34.8 nW, and
+the kit's flip-flop netlist in ngspice 32.3 and 32.1 nW (``make
+dff-power``, 2026-12-25). The locked row power_logic keeps the report as it
+stands (4.8205 uW); the flow bench prints beside it the same design and
+activity with the 14 unconditional clock-pin groups left out,
+power_conditional_uw, 2.98 uW (``python3 -m benches.flow``, 2026-12-25). The
+data pins' unconditional groups are still counted in both.

@@ -48,5 +48,14 @@ export OR_SEED              = 7
 # ---------------------------------------------------------------- run
 # The stage reports are skipped, because benches/flow.py times and measures
 # the routed design in sessions of its own.
-export NUM_CORES           = 2
 export SKIP_REPORT_METRICS = 1
+
+# signoff counts the flow bench as one run, so every tool gets one thread.
+# Yosys, slang and the router's pin access (OpenMP) size their pools from the
+# machine, not from NUM_CORES. The final stage's pictures would start a
+# render pool of a thread per core, so that stage ends before them.
+export NUM_CORES             = 1
+export OMP_NUM_THREADS       = 1
+export YOSYS_MAX_THREADS     = 1
+export SYNTH_SLANG_ARGS      = --threads 1
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_report.tcl

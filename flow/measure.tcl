@@ -42,10 +42,33 @@ foreach pin [get_pins -hierarchical * -filter "direction == output"] {
   }
 }
 
+# Areas come from the routed database. Fillers and tap cells are counted
+# apart from the logic, whose cells and area exclude them.
 section design
 report_design_area
 puts "period [get_property [get_clocks clk] period]"
-puts "cells [llength [get_cells * -filter {ref_name !~ sg13g2_fill_*}]]"
+set block [ord::get_db_block]
+set micron [$block getDbUnitsPerMicron]
+set count [dict create logic 0 filler 0 tap 0]
+set area  [dict create logic 0.0 filler 0.0 tap 0.0]
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  switch -glob -- [$master getType] {
+    CORE_SPACER  { set kind filler }
+    CORE_WELLTAP { set kind tap }
+    default      { set kind logic }
+  }
+  dict incr count $kind
+  dict set area $kind [expr {[dict get $area $kind] \
+    + double([$master getWidth]) * [$master getHeight] / ($micron * $micron)}]
+}
+foreach kind {logic filler tap} {
+  puts [format "%s %d %.4f" $kind [dict get $count $kind] [dict get $area $kind]]
+}
+foreach {name box} [list core [$block getCoreArea] die [$block getDieArea]] {
+  puts [format "%s %.4f %.4f" $name \
+    [expr {double([$box dx]) / $micron}] [expr {double([$box dy]) / $micron}]]
+}
 
 # ---------------------------------------------------------------- timing
 if {$::env(MEASURE) eq "timing"} {

@@ -113,17 +113,45 @@ def unannotated_drivers(parasitics: str, unloaded: str) -> list[str]:
 
 
 def design(text: str) -> dict[str, float]:
-    area = re.search(rf"^Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.\s*$", text, re.M)
+    """Counts and areas of the routed database, checked against report_design_area.
+
+    Fillers and tap cells are counted apart from the logic, and the logic's
+    area over the core must give the report's utilization.
+    """
+    report = re.search(rf"^Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.\s*$", text, re.M)
     period = re.search(rf"^period ({NUMBER})\s*$", text, re.M)
-    cells = re.search(r"^cells (\d+)\s*$", text, re.M)
-    if not (area and period and cells):
+    kinds = {kind: re.search(rf"^{kind} (\d+) ({NUMBER})\s*$", text, re.M) for kind in ("logic", "filler", "tap")}
+    boxes = {box: re.search(rf"^{box} ({NUMBER}) ({NUMBER})\s*$", text, re.M) for box in ("core", "die")}
+    if not (report and period) or not all(kinds.values()) or not all(boxes.values()):
         raise ReportError("cannot read the design section")
-    return {
-        "area_um2": float(area.group(1)),
-        "utilization_pct": float(area.group(2)),
-        "period_ns": float(period.group(1)),
-        "cells": int(cells.group(1)),
-    }
+
+    figures = {"period_ns": float(period.group(1))}
+    for kind, match in kinds.items():
+        figures[f"{kind}_count"] = int(match.group(1))
+        figures[f"{kind}_area_um2"] = float(match.group(2))
+    for box, match in boxes.items():
+        width, height = float(match.group(1)), float(match.group(2))
+        if width <= 0 or height <= 0:
+            raise ReportError(f"{box} area is {width} x {height} um")
+        figures[f"{box}_width_um"] = width
+        figures[f"{box}_height_um"] = height
+        figures[f"{box}_area_um2"] = width * height
+
+    if figures["logic_count"] == 0 or figures["logic_area_um2"] <= 0:
+        raise ReportError("the routed database holds no logic cell")
+    placed = figures["logic_area_um2"] + figures["filler_area_um2"] + figures["tap_area_um2"]
+    if placed > figures["core_area_um2"] * (1 + 1e-6):
+        raise ReportError(f"cells cover {placed:.1f} um2 of a {figures['core_area_um2']:.1f} um2 core")
+    if any(figures[f"core_{side}_um"] > figures[f"die_{side}_um"] for side in ("width", "height")):
+        raise ReportError("the core does not fit in the die")
+    if abs(float(report.group(1)) - figures["logic_area_um2"]) > 1.0:
+        raise ReportError(f"design area {report.group(1)} um2 disagrees with the cells' "
+                          f"{figures['logic_area_um2']:.1f} um2")
+    figures["utilization_pct"] = 100 * figures["logic_area_um2"] / figures["core_area_um2"]
+    if abs(float(report.group(2)) - figures["utilization_pct"]) > 1.0:
+        raise ReportError(f"utilization {report.group(2)}% disagrees with the cells' "
+                          f"{figures['utilization_pct']:.1f}%")
+    return figures
 
 
 # ---------------------------------------------------------------- power

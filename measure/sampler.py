@@ -19,10 +19,10 @@ SEGMENTS = (
     ("dc", 2),
     ("full_scale", 4),
     ("step_50ohm", 1),
-    ("sine", 64),
+    ("sine", 19),
     ("hold", 1),
 )
-SINE_CYCLES = 31
+SINE_CYCLES = 9
 
 # held value is read at the end of cycle 5, before the first plate move
 READ_DELAY = CYCLE - 75e-9
@@ -213,6 +213,40 @@ def thd_dbc(samples: np.ndarray, cycles: int) -> float:
     return 10 * np.log10(sum(power[b] for b in bins) / fundamental)
 
 
+# ---------------------------------------------------------------- tracking delay
+def tracking_delay(held, inputs, cycles: int, period: float) -> float:
+    """Delay of the held sine behind its input, both read at the same sampling edges.
+
+    The delay is the phase of the input's fundamental less that of the held
+    one, over 2 pi f.  A held value that leads its input gives a negative
+    delay.
+    """
+    held = np.asarray(held, float)
+    inputs = np.asarray(inputs, float)
+    count = held.size
+    if inputs.shape != held.shape or count < 8:
+        raise ValueError(f"{count} held values against {inputs.size} inputs")
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(inputs))):
+        raise ValueError("held values or inputs hold a value that is not a number")
+    if not 0 < cycles < count / 2 or np.gcd(cycles, count) != 1:
+        raise ValueError(f"{cycles} cycles in {count} samples is not a coherent record")
+    if not period > 0:
+        raise ValueError(f"sampling period {period} is not positive")
+
+    rotation = np.exp(-2j * np.pi * cycles * np.arange(count) / count)
+    held_tone = np.sum((held - held.mean()) * rotation)
+    input_tone = np.sum((inputs - inputs.mean()) * rotation)
+    if abs(input_tone) == 0 or abs(held_tone) == 0:
+        raise ValueError("no fundamental in the held values or the inputs")
+
+    # more than a quarter of a period apart means the record is not this sine
+    phase = float(np.angle(input_tone * np.conj(held_tone)))
+    if abs(phase) > np.pi / 2:
+        raise ValueError(f"held sine is {np.degrees(phase):.1f} degrees from its input")
+    frequency = cycles / (count * period)
+    return phase / (2 * np.pi * frequency)
+
+
 # ---------------------------------------------------------------- droop
 def droop(time, value, start, stop, moves, guard=20e-9, settle=250e-9):
     """Drift of value from start to stop with the plate moves taken out.
@@ -307,6 +341,8 @@ def figures(folder: Path) -> list[str]:
 
     held = [np.interp(edge + READ_DELAY, time, table["top_p"] - table["top_n"]) for edge in edges["sine"]]
     thd = thd_dbc(np.array(held), SINE_CYCLES)
+    source = np.interp(edges["sine"], time, table["source_p"] - table["source_n"])
+    delay = tracking_delay(held, source, SINE_CYCLES, PERIOD)
 
     hold = edges["hold"][0]
     moves = [hold + (cycle - 5) * CYCLE for cycle in range(6, 15)]
@@ -321,7 +357,8 @@ def figures(folder: Path) -> list[str]:
     from_vdda = -np.trapezoid(table["vdda_supply"][window], time[window]) / span
     lines.append(f"power_uw = {(from_vref * vref + from_vdda * vdd) * 1e6:.4f}")
 
-    return [f"thd_dbc = {thd:.2f}", common[0], f"droop_lsb = {droop_lsb:.3f}"] + common[1:] + lines
+    return ([f"thd_dbc = {thd:.2f}", common[0], f"droop_lsb = {droop_lsb:.3f}"] + common[1:]
+            + [f"track_delay_ns = {delay * 1e9:.2f}"] + lines)
 
 
 def main(argv: list[str]) -> int:

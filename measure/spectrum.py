@@ -51,6 +51,11 @@ def analyse(record, cycles: int, full_scale: float, harmonics: int = 9) -> Spect
     spectrum = np.fft.rfft(values - values.mean())
     power = np.abs(spectrum) ** 2
     power[0] = 0.0
+
+    # Every interior bin of the one-sided spectrum holds two bins of the
+    # two-sided one, but the Nyquist bin of an even record holds only one.
+    if samples % 2 == 0:
+        power[samples // 2] /= 2
     signal = power[cycles]
     if not signal > 0:
         raise ValueError("no tone in the record")

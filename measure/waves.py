@@ -58,18 +58,24 @@ def conversion_codes(table: dict, count: int, vdd: float, conversion: float) -> 
     return done, measured
 
 
-def score_conversions(table: dict, ideal: list[int], vdd: float, vref: float,
-                      start: float, conversion: float) -> list[str]:
+def label(vd: float, vref: float) -> str:
+    """Name of an input in the printed figures: its code at a code centre, else its millivolts and sign."""
+    code = round(codes.position(vd, vref))
+    if 0 <= code < codes.CODES and abs(codes.code_centre(code, vref) - vd) < 1e-9:
+        return str(code)
+    return f"{'p' if vd >= 0 else 'm'}{round(abs(vd) * 1e3)}mv"
+
+
+def score_conversions(table: dict, inputs: list[float], vdd: float, vref: float, conversion: float) -> list[str]:
     """Figures of the dc bench as 'name = value' lines.
 
-    ideal holds the first conversion's code and then the sixteen of the test.
+    inputs are differential volts, the first conversion after power-up first.
     """
     time = table["time"]
     threshold = vdd / 2
-    done, measured = conversion_codes(table, len(ideal), vdd, conversion)
-
-    fit = codes.fit_codes(ideal[1:], measured[1:])
-    first_error = measured[0] - fit.predict(ideal[0])
+    done, measured = conversion_codes(table, len(inputs), vdd, conversion)
+    score = codes.score_codes(inputs, measured, vref)
+    fit = score.fit
 
     energy = (value_at(time, table["e_vdda"], done[-1]) - value_at(time, table["e_vdda"], done[0]),
               value_at(time, table["e_vref"], done[-1]) - value_at(time, table["e_vref"], done[0]))
@@ -85,14 +91,20 @@ def score_conversions(table: dict, ideal: list[int], vdd: float, vref: float,
         for k, when in enumerate(decisions):
             droop[k] = max(droop[k], vref - value_at(time, table["vref_core"], when))
 
-    lines = [f"first_code = {measured[0]}", f"first_ideal = {ideal[0]}",
-             f"first_error_lsb = {abs(first_error):.3f}"]
-    for want, got in zip(ideal[1:], measured[1:]):
-        lines.append(f"code_{want} = {got}")
+    lines = [f"first_code = {measured[0]}", f"first_ideal = {codes.ideal_code(inputs[0], vref)}",
+             f"first_error_lsb = {score.first_error_lsb:.3f}"]
+    for vd, got in zip(inputs[1:], measured[1:]):
+        lines.append(f"code_{label(vd, vref)} = {got}")
     lines += [
         f"code_error_lsb = {fit.code_error_lsb:.3f}",
         f"gain_error_pct = {100 * (fit.gain - 1):.3f}",
         f"offset_lsb = {fit.offset_lsb:.3f}",
+        f"over_range_inputs = {len(score.over_range)}",
+        f"over_range_failures = {score.over_range_failures}",
+    ]
+    if score.over_range:
+        lines.append(f"over_range_recovery_lsb = {score.recovery_error_lsb:.3f}")
+    lines += [
         f"power_vdda_uw = {power_vdda:.4f}",
         f"power_vref_uw = {power_vref:.4f}",
         f"power_uw = {power_vdda + power_vref:.4f}",

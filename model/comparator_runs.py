@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# comparator_runs.py: comparator offset, gain and noise for the model
+# comparator_runs.py: comparator offset and noise for the model
 # ----------------------------------------------------------------------------
 """Comparator parameters at one corner, from the signed-off comparator decks.
 
@@ -9,10 +9,14 @@ the trip point and low when it is below, so a positive offset needs a
 positive input to set outp.  comp_offset.sp finds it by bisection on its
 inp - inn with that polarity and prints it unchanged.
 
-comp_gain_cm<label> is the preamplifier gain taken by comp_offset.sp at the
-trip point.  comp_preamp_uv_cm<label> and comp_latch_uv_cm<label> are the
-input-referred noise figures of comp_noise.sp, weighted by measure.comp_noise,
-which refers the latch through the gain that comp_noise.sp measures itself.
+comp_preamp_uv_cm<label> and comp_latch_uv_cm<label> are the input-referred
+noise figures of comp_noise.sp, weighted by measure.comp_noise, which refers
+the latch through the gain that comp_noise.sp measures itself.  The model
+takes no preamplifier gain of its own: its comparator decides on the sign of
+the input less the offset, with both noise figures already input-referred.
+
+The noise deck runs first and the offset deck after it, one ngspice at a
+time, because signoff counts the calling bench as one run.
 """
 import math
 import os
@@ -30,7 +34,7 @@ OFFSET_DECK = ROOT / "benches" / "comp_offset.sp"
 
 FAILURE = re.compile(r"^\s*error\b|\bfailed!|simulation interrupted|timestep too small|"
                      r"no such file|run simulation\(s\) aborted|^\s*comp_(offset|noise): ", re.I | re.M)
-PRINTED = re.compile(r"^\s*(offset_mv|gain)_cm(\S+)\s*=\s*(.*?)\s*$", re.M)
+PRINTED = re.compile(r"^\s*(offset_mv)_cm(\S+)\s*=\s*(.*?)\s*$", re.M)
 
 
 # ---------------------------------------------------------------- deck assembly
@@ -102,8 +106,8 @@ def finite(values: dict[str, float], source: str) -> dict[str, float]:
 
 # ---------------------------------------------------------------- figures
 
-def read_offsets(log: str) -> dict[str, tuple[float, float]]:
-    """(offset in mV, gain) at each common-mode label, from the lines comp_offset.sp prints."""
+def read_offsets(log: str) -> dict[str, float]:
+    """Offset in mV at each common-mode label, from the lines comp_offset.sp prints."""
     found: dict[str, dict[str, float]] = {label: {} for label in CM_LABELS}
     for kind, label, text in PRINTED.findall(log):
         if label not in found:
@@ -117,11 +121,10 @@ def read_offsets(log: str) -> dict[str, tuple[float, float]]:
         if not math.isfinite(value):
             raise ValueError(f"comp_offset: {kind}_cm{label} is not finite")
         found[label][kind] = value
-    missing = [f"{kind}_cm{label}" for label in CM_LABELS for kind in ("offset_mv", "gain")
-               if kind not in found[label]]
+    missing = [f"offset_mv_cm{label}" for label in CM_LABELS if "offset_mv" not in found[label]]
     if missing:
         raise ValueError(f"comp_offset: no {', '.join(missing)} in its output")
-    return {label: (values["offset_mv"], values["gain"]) for label, values in found.items()}
+    return {label: values["offset_mv"] for label, values in found.items()}
 
 
 def noise_figures(folder: Path) -> dict[str, float]:
@@ -148,18 +151,10 @@ def run(folder: Path, header: Path, netlist: Path) -> dict[str, float]:
     spiceinit(folder)
 
     # the two decks write different files, so they share the folder
-    runs = [("comp_noise", start(folder, noise_deck, "comp_noise"))]
-    try:
-        runs.append(("comp_offset", start(folder, offset_deck, "comp_offset")))
-        logs = {name: finish(process, folder, name) for name, process in runs}
-    finally:
-        for _, process in runs:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
+    finish(start(folder, noise_deck, "comp_noise"), folder, "comp_noise")
+    log = finish(start(folder, offset_deck, "comp_offset"), folder, "comp_offset")
 
     values = noise_figures(folder)
-    for label, (offset, gain) in read_offsets(logs["comp_offset"]).items():
+    for label, offset in read_offsets(log).items():
         values[f"comp_offset_mv_cm{label}"] = offset
-        values[f"comp_gain_cm{label}"] = gain
     return finite(values, "comparator runs")

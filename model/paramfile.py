@@ -16,14 +16,13 @@ GROUPS = 9
 KEYS = (
     ["vref_v", "temp_c"]
     + ["sample_gain_p", "sample_gain_n", "sample_offset_p_mv", "sample_offset_n_mv"]
-    + ["sample_hd2_per_v", "sample_hd3_per_v2", "ktc_uv"]
+    + ["sample_hd2_per_v", "sample_hd3_per_v2", "sample_delay_ns", "ktc_uv"]
     + ["droop_p_uv_per_us", "droop_n_uv_per_us"]
     + [f"weight_p_mv_{bit}" for bit in range(GROUPS)]
     + [f"weight_n_mv_{bit}" for bit in range(GROUPS)]
     + [f"comp_offset_mv_cm{label}" for label in CM_LABELS]
     + [f"comp_preamp_uv_cm{label}" for label in CM_LABELS]
     + [f"comp_latch_uv_cm{label}" for label in CM_LABELS]
-    + [f"comp_gain_cm{label}" for label in CM_LABELS]
 )
 
 
@@ -70,11 +69,9 @@ def read(path: Path) -> dict[str, float]:
 
 
 def ideal(vref: float = 1.0, temp_c: float = 27.0) -> dict[str, float]:
-    """Parameters of an ideal converter: binary weights, no offset, distortion, droop or noise."""
+    """Parameters of an ideal converter: binary weights, no offset, distortion, delay, droop or noise."""
     values = {key: 0.0 for key in KEYS}
     values.update(vref_v=vref, temp_c=temp_c, sample_gain_p=1.0, sample_gain_n=1.0)
     for bit in range(GROUPS):
         values[f"weight_p_mv_{bit}"] = values[f"weight_n_mv_{bit}"] = 1e3 * vref * 2 ** bit / 512
-    for label in CM_LABELS:
-        values[f"comp_gain_cm{label}"] = 1.0
     return values

@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 """Fit the converter model's parameters from short transistor runs.
 
-Three runs go side by side, each ngspice on one thread: two conversions of
-sar_core with its plates driven in a fixed pattern (group steps, sampling
-gain and offset, hold droop), the comparator's noise and offset decks, and a
-short coherent sine on the samplers (harmonics).  Every bench that needs the
+Three runs, each ngspice on one thread: two conversions of sar_core with its
+plates driven in a fixed pattern (group steps, sampling gain and offset,
+hold droop), the comparator's noise and offset decks, and a short coherent
+sine on the samplers (harmonics).  They go one after another, because
+signoff counts the calling bench as one run.  Every bench that needs the
 model calls run() with its own $SIGNOFF_HEADER and $SIGNOFF_NETLIST, because
 benches share no results.
 """
@@ -16,11 +17,11 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from harness import board
 from measure.codes import code_centre
 from model import paramfile
 
@@ -30,11 +31,9 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 CYCLE = 625e-9
 CYCLES = 16
-RAMP = 1e-6
 START = 5e-6               # cycle 0 of the first conversion
 EDGE = 2e-9
 READ_EARLY = 5e-9          # plates are read this long before a comparator edge
-SOURCE_OHMS = 1e3
 IDLE = 7e-6                # hold after the last conversion, for the droop
 BOLTZMANN = 1.380649e-23
 
@@ -119,20 +118,11 @@ def steps_deck(header: Path, netlist: Path, vdd: float, vref: float, extra_top_f
 .include {pdk}/{STDCELLS}
 .include {CORE}
 
-vdda vdda 0 pwl(0 0 {RAMP:.3e} {vdd})
-vddd vddd 0 pwl(0 0 {RAMP:.3e} {vdd})
+{board.supplies(vdd)}
 
-vref_src vref_board_src 0 pwl(0 0 {RAMP:.3e} {vref})
-rref_src vref_board_src vref_board 10
-cref_board vref_board cref_esr 100n
-rref_esr cref_esr 0 0.1
-rref_pin vref_board vref_bond 1
-lref_pin vref_bond vref_core 2n
+{board.reference(vref)}
 
-vinp_src vinp_src 0 pwl({steps_pwl(input_p)})
-vinn_src vinn_src 0 pwl({steps_pwl(input_n)})
-rinp vinp_src vinp {SOURCE_OHMS:g}
-rinn vinn_src vinn {SOURCE_OHMS:g}
+{board.inputs(steps_pwl(input_p), steps_pwl(input_n))}
 
 vsample sample_src 0 pwl({pulses(sample, vdd)})
 xsample sample sample_src vddd 0 sg13g2_buf_2
@@ -268,11 +258,11 @@ def run(folder: Path, header: Path, netlist: Path, extra_top_ff: float = 0.0) ->
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     _, vref, temp, cap = header_corner(header)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        steps = pool.submit(run_steps, folder / "steps", Path(header), Path(netlist), extra_top_ff)
-        comparator = pool.submit(comparator_runs.run, folder / "comparator", Path(header), Path(netlist))
-        sampler = pool.submit(sampler_runs.run, folder / "sampler", Path(header), Path(netlist))
-        parts = [steps.result(), comparator.result(), sampler.result()]
+    parts = [
+        run_steps(folder / "steps", Path(header), Path(netlist), extra_top_ff),
+        comparator_runs.run(folder / "comparator", Path(header), Path(netlist)),
+        sampler_runs.run(folder / "sampler", Path(header), Path(netlist)),
+    ]
 
     values: dict[str, float] = {}
     for part in parts:
@@ -300,8 +290,7 @@ def main() -> int:
                         help="add this capacitance (fF) to each top plate in the steps run")
     args = parser.parse_args()
     if args.corner:
-        from benches import dc
-        dc.standalone(args.corner, None, "_model")
+        board.standalone(args.corner, None, "_model")
     folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
     values, printed = run(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                           args.extra_top_ff)

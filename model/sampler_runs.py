@@ -16,6 +16,11 @@ quadrature with the fundamental, from tracking through a signal-dependent
 switch resistance, and no static term can carry it.  Each coefficient
 therefore takes the whole magnitude of its harmonic, with the sign of the
 in-phase part, so that the model distorts as much as the transistors do.
+
+sample_delay_ns is the aperture delay: how long before the sampling edge the
+input was that the held sine shows, from the phase of the held fundamental
+against that of the source's own sine (vinp_src - vinn_src, before the
+board's 1 kohm) read at the same edges (measure.sampler.tracking_delay).
 """
 import math
 import re
@@ -89,9 +94,9 @@ def period(cycles: int) -> float:
     return cycles / (RECORDS * SINE_HZ)
 
 
-def held_values(table: dict[str, np.ndarray], vdd: float, cycles: int) -> tuple[np.ndarray, np.ndarray]:
-    """Held differential and input differential at each kept sampling edge."""
-    for name in ("clock", "vd_in", "vd_top"):
+def held_values(table: dict[str, np.ndarray], vdd: float, cycles: int) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Held differential, pin differential and source differential at each kept sampling edge."""
+    for name in ("clock", "vd_source", "vd_in", "vd_top"):
         if name not in table:
             raise ValueError(f"{WAVES}: no column {name}")
     time = table["time"]
@@ -111,7 +116,8 @@ def held_values(table: dict[str, np.ndarray], vdd: float, cycles: int) -> tuple[
         raise ValueError(f"held value still moves {1e6 * np.max(np.abs(later - held)):.1f} uV "
                          f"over {1e9 * SETTLE_CHECK:.0f} ns after the read")
     inputs = np.interp(edges, time, table["vd_in"])
-    return held, inputs
+    source = np.interp(edges, time, table["vd_source"])
+    return held, inputs, source
 
 
 # ---------------------------------------------------------------- run
@@ -128,7 +134,7 @@ def deck(header: Path, netlist: Path, cycles: int) -> str:
 
 
 def run(folder: Path, header: Path, netlist: Path, cycles: int = CYCLES) -> dict[str, float]:
-    """sample_hd2_per_v and sample_hd3_per_v2 at the header's corner, and sample_thd_dbc."""
+    """sample_hd2_per_v, sample_hd3_per_v2 and sample_delay_ns at the header's corner, and sample_thd_dbc."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / WAVES).unlink(missing_ok=True)
@@ -140,11 +146,12 @@ def run(folder: Path, header: Path, netlist: Path, cycles: int = CYCLES) -> dict
 
 
 def evaluate(waves: Path, vdd: float, cycles: int = CYCLES) -> dict[str, float]:
-    held, inputs = held_values(sampler.read_table(waves), vdd, cycles)
+    held, inputs, source = held_values(sampler.read_table(waves), vdd, cycles)
     hd2, hd3 = fit_polynomial(held, inputs, cycles)
     values = {
         "sample_hd2_per_v": hd2,
         "sample_hd3_per_v2": hd3,
+        "sample_delay_ns": 1e9 * sampler.tracking_delay(held, source, cycles, period(cycles)),
         "sample_thd_dbc": float(sampler.thd_dbc(held, cycles)),
     }
     return comparator_runs.finite(values, "sampler run")

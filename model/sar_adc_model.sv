@@ -66,7 +66,7 @@ module sar_adc_model
 
     localparam int  GROUPS     = 9;
     localparam int  CM_POINTS  = 5;
-    localparam int  KEY_COUNT  = 11 + 2 * GROUPS + 4 * CM_POINTS;
+    localparam int  KEY_COUNT  = 12 + 2 * GROUPS + 3 * CM_POINTS;
     localparam real COMP_DELAY = 20.0;        // ns, decision after the comp_clk edge
 
     // ------------------------------------------------------------ controller
@@ -95,6 +95,7 @@ module sar_adc_model
         add_key("sample_offset_n_mv");
         add_key("sample_hd2_per_v");
         add_key("sample_hd3_per_v2");
+        add_key("sample_delay_ns");
         add_key("ktc_uv");
         add_key("droop_p_uv_per_us");
         add_key("droop_n_uv_per_us");
@@ -103,7 +104,6 @@ module sar_adc_model
         for (int j = 0; j < CM_POINTS; j++) add_key({"comp_offset_mv_cm", cm_labels[j]});
         for (int j = 0; j < CM_POINTS; j++) add_key({"comp_preamp_uv_cm", cm_labels[j]});
         for (int j = 0; j < CM_POINTS; j++) add_key({"comp_latch_uv_cm", cm_labels[j]});
-        for (int j = 0; j < CM_POINTS; j++) add_key({"comp_gain_cm", cm_labels[j]});
         if (key_total != KEY_COUNT)
             $fatal(1, "sar_adc_model: %0d parameter keys listed, %0d expected", key_total, KEY_COUNT);
     endtask
@@ -172,13 +172,20 @@ module sar_adc_model
     real vref, vcm_in;
     real gain_p, gain_n, offset_p, offset_n;
     real hd2, hd3, ktc_rms;
+    // Aperture delay: the held value is the input as it was aperture_ns
+    // before the edge that opens the switch, from the tracking time constant
+    // of the source, the input rppd and the switch against the array.  Real
+    // ports carry values that change only when driven, so the model cannot
+    // look back along its input; its run harness, which gives the input as a
+    // function of time, reads aperture_ns and drives each conversion's input
+    // as it was that long before the sampling instant.
+    real aperture_ns;
     real droop_p, droop_n;                      // V/us
     real weight_p [GROUPS];
     real weight_n [GROUPS];
     real cm_point [CM_POINTS] = '{0.0, 0.0625, 0.125, 0.25, 0.5};
     real comp_offset [CM_POINTS];
     real comp_sigma  [CM_POINTS];
-    real comp_gain   [CM_POINTS];
 
     // ------------------------------------------------------------ noise
     int seed     = 1;
@@ -210,6 +217,7 @@ module sar_adc_model
         offset_n = param("sample_offset_n_mv") / 1e3;
         hd2      = param("sample_hd2_per_v");
         hd3      = param("sample_hd3_per_v2");
+        aperture_ns = param("sample_delay_ns");
         ktc_rms  = param("ktc_uv") / 1e6;
         droop_p  = param("droop_p_uv_per_us") / 1e6;
         droop_n  = param("droop_n_uv_per_us") / 1e6;
@@ -222,7 +230,6 @@ module sar_adc_model
             latch  = param({"comp_latch_uv_cm", cm_labels[j]}) / 1e6;
             comp_offset[j] = param({"comp_offset_mv_cm", cm_labels[j]}) / 1e3;
             comp_sigma[j]  = $sqrt(preamp ** 2 + latch ** 2);
-            comp_gain[j]   = param({"comp_gain_cm", cm_labels[j]});
         end
 
         $display("sar_adc_model: %s, seed %0d, noise %0d", path, seed, noise_on);

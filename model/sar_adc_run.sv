@@ -111,10 +111,12 @@ module sar_adc_run;
             first_sample = $realtime;
 
     // Sine and ramp are evaluated at the next rising edge, which is the
-    // sampling instant whenever it starts cycle 5.
+    // sampling instant whenever it starts cycle 5, less the model's aperture
+    // delay (dut.aperture_ns), so that each conversion holds the input as the
+    // transistors' sampler does.
     function automatic real differential(realtime at);
         real since, vd;
-        since = first_sample < 0.0 ? 0.0 : (at - first_sample) * 1e-9;
+        since = ((first_sample < 0.0 ? 0.0 : at - first_sample) - dut.aperture_ns) * 1e-9;
         if (mode == FROM_FILE)
             vd = inputs[written < count ? written : count - 1];
         else if (mode == SINE)

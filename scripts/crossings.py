@@ -25,7 +25,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.dc import cell_netlists  # noqa: E402
+from harness.board import cell_netlists  # noqa: E402
 
 OUT = ROOT / "build" / "crossings"
 CONFIG = ROOT / "signoff" / "devmono.toml"

@@ -128,3 +128,33 @@ def test_missing_unit_refuses_a_wrong_group(tmp_path):
     netlist.write_text(ARRAY.format(units=units))
     with pytest.raises(SystemExit, match="128 units"):
         dc.drop_unit(tmp_path, str(netlist))
+
+
+# ---------------------------------------------------------------- shared board
+
+def test_dc_and_steps_decks_share_one_board():
+    from harness import board
+    from model import params
+    inputs = dc.read_cases(dc.CASES, 1.0)
+    bench, _ = dc.deck("h", "n", 1.2, 1.0, inputs)
+    steps = params.steps_deck("h", "n", 1.2, 1.0)
+    network = board.reference(1.0).splitlines()
+    assert "lref_pin vref_bond vref_core 2n" in network and len(network) == 6
+    assert all(line in steps for line in network)
+    sensed = board.reference(1.0, sense=True).splitlines()
+    assert sensed[-2:] == ["lref_pin vref_bond vref_pin 2n", "vref_sense vref_pin vref_core 0"]
+    assert all(line in bench for line in sensed)
+    assert "vdda_sense vdda_pin vdda 0" in bench and "vdda_src vdda 0 pwl(0 0 1.000e-06 1.2)" in steps
+    for deck in (bench, steps):
+        assert "rinp vinp_src vinp 1000" in deck and "rinn vinn_src vinn 1000" in deck
+
+
+def test_cell_netlists_take_the_extraction_of_a_drawn_cell_and_fail_on_a_missing_one():
+    from harness import board
+    config = {"library": {"cells": ["sar_array", "nocell"], "schematic": "build/cells/{cell}.spice"},
+              "cell": [{"name": "nocell", "layout": "build/layout/nocell.gds"}]}
+    with pytest.raises(FileNotFoundError, match="build/extracted/nocell.spice"):
+        board.cell_netlists(config)
+    config["cell"] = []
+    with pytest.raises(FileNotFoundError, match="build/cells/nocell.spice"):
+        board.cell_netlists(config)

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_flow_report.py: flow bench's report parsing and failure paths
 # ----------------------------------------------------------------------------
+import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,9 @@ from benches import flow
 from measure import flow_report
 
 CASES = Path(__file__).parent / "cases"
+SCRIPT = importlib.util.spec_from_file_location("dff_power", Path(__file__).parent.parent / "flow" / "dff_power.py")
+dff_power = importlib.util.module_from_spec(SCRIPT)
+SCRIPT.loader.exec_module(dff_power)
 
 
 def case(name: str) -> str:
@@ -122,9 +127,28 @@ def test_unannotated_drivers_reject_garbled_report():
 
 def test_design_figures():
     figures = flow_report.design(timing_part("design"))
-    assert figures == {"area_um2": 3137.0, "utilization_pct": 40.0, "period_ns": 625.0, "cells": 209}
-    with pytest.raises(flow_report.ReportError):
-        flow_report.design(timing_part("design").replace("period 625.000000", "period unknown"))
+    assert figures["logic_count"] == 209
+    assert figures["logic_area_um2"] == pytest.approx(3137.0976)
+    assert figures["filler_count"] == 463 and figures["tap_count"] == 0
+    assert figures["core_area_um2"] == pytest.approx(89.28 * 86.94)
+    assert figures["die_area_um2"] == pytest.approx(124.725 ** 2)
+    assert figures["utilization_pct"] == pytest.approx(40.42, abs=0.01)
+    assert figures["period_ns"] == 625.0
+
+
+def test_design_rejects_garbled_or_inconsistent_areas():
+    text = timing_part("design")
+    for old, new in (("period 625.000000", "period unknown"),
+                     ("tap 0 0.0000\n", ""),
+                     ("die 124.7250 124.7250", "die 124.7250"),
+                     ("logic 209 3137.0976", "logic 209 1568.5488"),
+                     ("Design area 3137 um^2 40%", "Design area 3137 um^2 80%"),
+                     ("filler 463 4624.9056", "filler 463 9249.8112"),
+                     ("die 124.7250 124.7250", "die 62.3625 124.7250"),
+                     ("core 89.2800 86.9400", "core 0.0000 86.9400")):
+        assert old in text
+        with pytest.raises(flow_report.ReportError):
+            flow_report.design(text.replace(old, new))
 
 
 # ---------------------------------------------------------------- power
@@ -156,6 +180,98 @@ def test_activity_must_cover_every_pin():
         flow_report.activity("Annotated 639 pin activities.\n")
 
 
+# ---------------------------------------------------------------- conditional liberty
+CLOCK_PIN_LIBERTY = """\
+/* clock pin with both kinds of group */
+library (short) {
+  cell (flop) {
+    pin (CLK) {
+      clock : true;
+      direction : "input";
+      internal_power () {
+        when : "(D * Q)";
+        rise_power (scalar) { values ("0.0015"); }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("0.0110"); }
+        fall_power (scalar) { values ("0.0207"); }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      internal_power () {
+        when : "(!CLK * Q)";
+        rise_power (scalar) { values ("0.0021"); }
+      }
+      internal_power () {
+        rise_power (scalar) { values ("0.0033"); }
+      }
+    }
+  }
+  cell (gate) {
+    pin ("CLK") {
+      clock : true;
+      internal_power () {
+        rise_power (scalar) { values ("0.0044"); }
+      }
+    }
+  }
+}
+"""
+
+
+def test_conditional_liberty_drops_only_the_clock_pins_unconditional_group():
+    text, removed = flow.conditional_liberty(CLOCK_PIN_LIBERTY)
+    assert removed == 1
+    assert "0.0110" not in text and "0.0207" not in text
+    for kept in ("0.0015", "0.0021", "0.0033", "0.0044"):
+        assert kept in text
+    assert text.count("internal_power ()") == 4
+    assert text.count("{") == text.count("}")
+    assert text == CLOCK_PIN_LIBERTY.replace(
+        """      internal_power () {
+        rise_power (scalar) { values ("0.0110"); }
+        fall_power (scalar) { values ("0.0207"); }
+      }
+""", "")
+
+
+def test_conditional_liberty_follows_the_clock_attribute():
+    swapped = CLOCK_PIN_LIBERTY.replace("clock : true;\n      direction", "direction")
+    swapped = swapped.replace('pin (D) {\n      direction : "input";',
+                              'pin (D) {\n      clock : true;\n      direction : "input";')
+    text, removed = flow.conditional_liberty(swapped)
+    assert removed == 1
+    assert "0.0033" not in text and "0.0110" in text and "0.0207" in text
+
+
+def test_conditional_liberty_with_the_unconditional_group_first():
+    conditional = """      internal_power () {
+        when : "(D * Q)";
+        rise_power (scalar) { values ("0.0015"); }
+      }
+"""
+    reordered = CLOCK_PIN_LIBERTY.replace(conditional, "", 1).replace(
+        '      }\n    }\n    pin (D)', '      }\n' + conditional + '    }\n    pin (D)', 1)
+    assert reordered.index("0.0207") < reordered.index("0.0015")
+    text, removed = flow.conditional_liberty(reordered)
+    assert removed == 1
+    assert "0.0110" not in text and "0.0015" in text and "0.0033" in text
+
+
+def test_conditional_liberty_rejects_garbled_or_unchanged_text():
+    with pytest.raises(ValueError):
+        flow.conditional_liberty(CLOCK_PIN_LIBERTY.rsplit("}", 1)[0])
+    with pytest.raises(ValueError):
+        flow.conditional_liberty(CLOCK_PIN_LIBERTY + "}\n")
+    with pytest.raises(ValueError):
+        flow.conditional_liberty(CLOCK_PIN_LIBERTY.replace('values ("0.0110")', 'values ("0.0110)'))
+    with pytest.raises(ValueError):
+        flow.conditional_liberty(CLOCK_PIN_LIBERTY.replace("clock : true;", ""))
+    with pytest.raises(ValueError):
+        flow.conditional_liberty("")
+
+
 # ---------------------------------------------------------------- bench
 def test_functional_models_drop_timing_and_tie_delayed_inputs():
     text = flow.functional_models(case("flow_cells.v"))
@@ -182,3 +298,44 @@ def test_bench_exits_non_zero_when_the_flow_fails(tmp_path, monkeypatch, capsys)
     captured = capsys.readouterr()
     assert "drc_violations" not in captured.out
     assert "routing failed" in captured.err
+
+
+# ---------------------------------------------------------------- single flip-flop
+def spice_log(charge: float = -1.3458e-13, q_level: float = 1.2) -> str:
+    return (f"charge              =  {charge:e} from=  1.090625e-06 to=  6.090625e-06\n"
+            "clock_rise          =  2.381669e-11 targ=  1.350131e-06 trig=  1.350107e-06\n"
+            "clock_fall          =  2.086000e-11 targ=  1.662632e-06 trig=  1.662612e-06\n"
+            f"q_start             =  {q_level:e}\n"
+            f"q_stop              =  {q_level:e}\n")
+
+
+def test_dff_window_holds_whole_periods_between_edges():
+    text = dff_power.deck(1)
+    window = re.search(r"integ i\(vflop\) from=(\S+)n to=(\S+)n", text)
+    start, stop = float(window.group(1)), float(window.group(2))
+    periods = (stop - start) / dff_power.PERIOD_NS
+    assert periods == pytest.approx(dff_power.PERIODS - dff_power.START_UP)
+    assert ((start - dff_power.DELAY_NS) / dff_power.PERIOD_NS) % 1 == pytest.approx(0.75)
+    assert re.search(r"^vd\s+d\s+0 1\.2$", text, re.M)
+    assert re.search(r"^vd\s+d\s+0 0(\.0)?$", dff_power.deck(0), re.M)
+
+
+def test_dff_spice_power_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setattr(dff_power, "run", lambda *args, **kwargs: spice_log())
+    figures = dff_power.spice_power(tmp_path, "high")
+    assert figures["power_nw"] == pytest.approx(1.3458e-13 * 1.2 / 5e-6 * 1e9)
+    assert figures["power_nw"] == pytest.approx(32.3, abs=0.05)
+    assert figures["rise_ns"] == pytest.approx(0.02382, abs=1e-5)
+    assert figures["fall_ns"] == pytest.approx(0.02086, abs=1e-5)
+
+
+def test_dff_spice_power_rejects_a_wrong_state_or_missing_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(dff_power, "run", lambda *args, **kwargs: spice_log())
+    with pytest.raises(flow.StepError):
+        dff_power.spice_power(tmp_path, "low")
+    monkeypatch.setattr(dff_power, "run", lambda *args, **kwargs: spice_log().replace("charge", "charges"))
+    with pytest.raises(flow.StepError):
+        dff_power.spice_power(tmp_path, "high")
+    monkeypatch.setattr(dff_power, "run", lambda *args, **kwargs: spice_log(charge=1.3458e-13))
+    with pytest.raises(flow.StepError):
+        dff_power.spice_power(tmp_path, "high")

@@ -14,7 +14,7 @@ VDD = 1.2
 AMPLITUDE = 0.891251
 SWITCH_DELAY = 60e-9
 
-OFFSETS = {"0": (-0.25, 9.1), "62": (0.125, 11.3), "125": (0.5, 11.9), "250": (-1.75, 12.4), "500": (2.0, 13.7)}
+OFFSETS = {"0": -0.25, "62": 0.125, "125": 0.5, "250": -1.75, "500": 2.0}
 
 FAKE_NGSPICE = """#!{python}
 import os, shutil, sys
@@ -50,15 +50,17 @@ def record(hd2, hd3, cycles=3, count=16, phase=0.7, input_lag=0.02):
 
 def offset_log(skip=None, garble=None):
     lines = ["No. of Data Rows : 654", "fire                =  7.557919e-08"]
-    for label, (offset, gain) in OFFSETS.items():
+    for label, offset in OFFSETS.items():
         if label != skip:
             lines.append(f"offset_mv_cm{label} = {'0.1x' if label == garble else offset}")
-        lines.append(f"gain_cm{label} = {gain}")
     return "\n".join(lines + ["shift_mv = 3.75", "Note: Simulation executed from .control section"]) + "\n"
 
 
-def waves(path, hd2, hd3, cycles=sampler_runs.CYCLES, edges=17):
-    """A wrdata file of the sine deck: tracking while the clock is high, held after the switch opens."""
+def waves(path, hd2, hd3, cycles=sampler_runs.CYCLES, edges=17, lag=0.0):
+    """A wrdata file of the sine deck: tracking while the clock is high, held after the switch opens.
+
+    The pin and the held value follow the source lag seconds late.
+    """
     period = sampler_runs.period(cycles)
     frequency = cycles / (sampler_runs.RECORDS * period)
     starts = 4e-6 + period * np.arange(edges)
@@ -72,13 +74,14 @@ def waves(path, hd2, hd3, cycles=sampler_runs.CYCLES, edges=17):
     following = np.append(starts[1:], np.inf)
     holding = (time >= opens[0]) & (time < following[latest])
     instant = np.where(holding, opens[latest], time)
+    vd_source = AMPLITUDE * np.cos(2 * np.pi * frequency * (time + lag) + 0.5)
     vd_in = AMPLITUDE * np.cos(2 * np.pi * frequency * time + 0.5)
     vd_top = polynomial(AMPLITUDE * np.cos(2 * np.pi * frequency * instant + 0.5), hd2, hd3)
 
     # the first sample is spoilt, as by empty bootstrap capacitors
     vd_top[holding & (latest == 0)] -= 0.05
-    np.savetxt(path, np.column_stack([time, clock, vd_in, vd_top]), fmt="%.12e",
-               header=" time clock vd_in vd_top", comments="")
+    np.savetxt(path, np.column_stack([time, clock, vd_source, vd_in, vd_top]), fmt="%.12e",
+               header=" time clock vd_source vd_in vd_top", comments="")
     return path
 
 
@@ -156,6 +159,15 @@ def test_waves_give_known_coefficients(tmp_path, hd2, hd3):
     assert values["sample_thd_dbc"] == pytest.approx(10 * np.log10(10 ** (second / 10) + 10 ** (third / 10)), abs=0.1)
 
 
+@pytest.mark.parametrize("lag", [0.0, 73e-9, 250e-9])
+def test_waves_give_the_aperture_delay(tmp_path, lag):
+    # held at the switch's opening, SWITCH_DELAY after the clock starts to
+    # fall; the edge is read at vdd/2, 1 ns into the 2 ns fall, so the held
+    # value leads the pin by SWITCH_DELAY - 1 ns
+    values = sampler_runs.evaluate(waves(tmp_path / "w.txt", 2e-3, -5e-3, lag=lag), VDD)
+    assert values["sample_delay_ns"] == pytest.approx(1e9 * (lag - SWITCH_DELAY) + 1.0, abs=0.05)
+
+
 def test_missing_waves_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         sampler_runs.evaluate(tmp_path / "none.txt", VDD)
@@ -206,7 +218,7 @@ def test_garbled_offset_fails():
 
 def test_offset_printed_twice_fails():
     with pytest.raises(ValueError, match="twice"):
-        comparator_runs.read_offsets(offset_log() + "gain_cm250 = 12.0\n")
+        comparator_runs.read_offsets(offset_log() + "offset_mv_cm250 = -1.5\n")
 
 
 def test_failed_search_prints_nothing_and_fails():
@@ -260,9 +272,9 @@ def test_comparator_run(tmp_path, corner, fake_ngspice, monkeypatch):
     (tmp_path / "offset.log").write_text(offset_log())
     monkeypatch.setenv("FAKE_OFFSET", str(tmp_path / "offset.log"))
     values = comparator_runs.run(tmp_path / "run", *corner)
-    assert len(values) == 4 * len(CM_LABELS)
+    assert len(values) == 3 * len(CM_LABELS)
     assert values["comp_offset_mv_cm250"] == -1.75
-    assert values["comp_gain_cm62"] == 11.3
+    assert values["comp_offset_mv_cm62"] == 0.125
     assert values["comp_preamp_uv_cm0"] == pytest.approx(70.71, rel=0.02)
     assert values["comp_latch_uv_cm500"] == pytest.approx(223.6, rel=0.02)
 
@@ -299,7 +311,7 @@ def test_deck_failure_message_fails(tmp_path):
 def test_sampler_run(tmp_path, corner, fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_WAVES", str(waves(tmp_path / "w.txt", -1e-3, 3e-3)))
     values = sampler_runs.run(tmp_path / "run", *corner)
-    assert set(values) == {"sample_hd2_per_v", "sample_hd3_per_v2", "sample_thd_dbc"}
+    assert set(values) == {"sample_hd2_per_v", "sample_hd3_per_v2", "sample_delay_ns", "sample_thd_dbc"}
     assert values["sample_hd2_per_v"] == pytest.approx(-1e-3, rel=1e-3)
     assert values["sample_hd3_per_v2"] == pytest.approx(3e-3, rel=1e-3)
 

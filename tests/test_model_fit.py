@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from measure import codes
 from model import paramfile, params
 
 VREF = 1.0
@@ -123,20 +124,64 @@ def test_parameter_file_round_trip_and_garbage(tmp_path):
 
 # ---------------------------------------------------------------- dc bench comparison
 
-def test_model_error_is_the_largest_difference_over_the_sixteen():
+def converter(inputs, gain=1.0, offset=0.0):
+    positions = np.array([codes.position(vd, VREF) for vd in inputs])
+    return [int(code) for code in np.clip(np.round(gain * (positions - 511.5) + 511.5 + offset), 0, 1023)]
+
+
+def comparison(inputs, transistor, model_direct, model_gain=1.0, model_offset=0.0):
     from benches.dc import model_comparison
+    scored = [vd for vd in inputs[1:] if not codes.over_range(vd)]
+    dither = converter(codes.dithered(scored, VREF), model_gain, model_offset)
+    lines = model_comparison(inputs, VREF, transistor, list(model_direct) + dither)
+    return dict(line.split(" = ") for line in lines)
+
+
+def test_model_error_is_the_largest_difference_over_the_sixteen():
     ideal = [700] + list(range(100, 900, 50))
+    inputs = [codes.code_centre(code, VREF) for code in ideal]
     transistor = list(ideal)
     model = list(ideal)
     model[0] += 9            # the first conversion is printed, not scored
     model[3] += 2
     model[12] -= 1
-    lines = dict(line.split(" = ") for line in model_comparison(ideal, transistor, model))
+    lines = comparison(inputs, transistor, model)
     assert lines["model_error_lsb"] == "2"
     assert lines["model_first_error_lsb"] == "9"
+    assert lines["model_code_200"] == "202"
     # the worst is found whichever side it lies on
     model[3], model[12] = ideal[3] - 1, ideal[12] + 3
-    lines = dict(line.split(" = ") for line in model_comparison(ideal, transistor, model))
-    assert lines["model_error_lsb"] == "3"
+    assert comparison(inputs, transistor, model)["model_error_lsb"] == "3"
     with pytest.raises(ValueError):
-        model_comparison(ideal, transistor, model[:16])
+        comparison(inputs, transistor, model[:16])
+    with pytest.raises(ValueError):
+        comparison(inputs, transistor[:16], model)
+
+
+@pytest.mark.parametrize("gain, offset", [(1.002, 0.15), (0.998, -0.15), (1.0, 0.1)])
+def test_model_gain_and_offset_differences_have_their_known_size(gain, offset):
+    inputs = [codes.code_centre(code, VREF) for code in [700, 52, 120, 200, 252, 279, 350, 430, 509,
+                                                           514, 600, 680, 745, 772, 850, 920, 972]]
+    ideal = converter(inputs)
+    lines = comparison(inputs, ideal, ideal, gain, offset)
+    assert float(lines["model_gain_diff_pct"]) == pytest.approx(100 * abs(gain - 1), abs=0.003)
+    assert float(lines["model_offset_diff_lsb"]) == pytest.approx(abs(offset), abs=0.02)
+    assert float(lines["model_gain_error_pct"]) == pytest.approx(100 * (gain - 1), abs=0.003)
+
+    # the two sides swapped: the transistors carry the error, the model is ideal
+    swapped = comparison(inputs, converter(inputs, gain, offset), ideal)
+    assert float(swapped["model_gain_diff_pct"]) == pytest.approx(100 * abs(gain - 1), abs=0.03)
+    assert float(swapped["model_offset_diff_lsb"]) == pytest.approx(abs(offset), abs=0.15)
+    assert float(swapped["model_gain_diff_pct"]) >= 0 and float(swapped["model_offset_diff_lsb"]) >= 0
+
+
+def test_over_range_codes_are_compared_but_not_fitted():
+    inputs = [codes.code_centre(code, VREF) for code in [700, 52, 120, 200, 252, 279, 350, 430, 509,
+                                                           514, 600, 680, 745, 772, 850, 920, 972]]
+    inputs = inputs[:5] + [1.05] + inputs[5:]
+    transistor = converter(inputs)
+    model = list(transistor)
+    lines = comparison(inputs, transistor, model)
+    assert lines["model_code_p1050mv"] == "1023" and lines["model_error_lsb"] == "0"
+    model[5] = 1019
+    assert comparison(inputs, transistor, model)["model_error_lsb"] == "4"

@@ -63,6 +63,25 @@ def test_sine_is_taken_at_the_sampling_instant(tmp_path):
     assert np.array_equal(codes[clear], np.floor(levels[clear]).astype(int) + 512)
 
 
+@pytest.mark.parametrize("delay_ns", [73.0, 500.0])
+def test_aperture_delay_takes_a_sine_near_nyquist_that_much_earlier(tmp_path, delay_ns):
+    amplitude, frequency, count = 0.9, 100e3 * 127 / 256, 256
+    instants = np.arange(count) * 16 * 625e-9
+    phases = {}
+    for delay in (0.0, delay_ns):
+        folder = tmp_path / f"delay{delay:g}"
+        folder.mkdir()
+        codes = model_run.run_model(params(folder, sample_delay_ns=delay), folder, sine=(amplitude, frequency, count))
+        levels = amplitude * np.sin(2 * np.pi * frequency * (instants - delay * 1e-9)) / LSB
+        clear = np.abs(levels - np.round(levels)) > 1e-6
+        assert clear.sum() > count - 4
+        assert np.array_equal(codes[clear], np.floor(levels[clear]).astype(int) + 512)
+        phases[delay] = np.angle(np.fft.rfft(codes - codes.mean())[127])
+    # a later sample of the same sine would lead; the delayed one lags by 2 pi f delay
+    lag = np.angle(np.exp(1j * (phases[0.0] - phases[delay_ns])))
+    assert lag == pytest.approx(2 * np.pi * frequency * delay_ns * 1e-9, rel=0.05)
+
+
 def test_ramp_runs_from_first_to_last_conversion(tmp_path):
     start, stop, count = -0.8 + 0.3 * LSB, 0.6 + 0.3 * LSB, 300
     codes = model_run.run_model(params(tmp_path), tmp_path, ramp=(start, stop, count))

@@ -38,6 +38,16 @@ def test_thd_tracks_each_harmonic():
     assert sampler.thd_dbc(sine_record(second_dbc=-54, third_dbc=-120), 31) == pytest.approx(-54, abs=0.5)
 
 
+def test_bench_record_keeps_each_harmonic_apart():
+    count = dict(sampler.SEGMENTS)["sine"]
+    cycles = sampler.SINE_CYCLES
+    assert np.gcd(cycles, count) == 1 and 0.45 < cycles / count < 0.5
+    folded = [min(order * cycles % count, count - order * cycles % count) for order in sampler.HARMONICS]
+    assert len(set(folded)) == len(folded) and not set(folded) & {0, cycles}
+    record = sine_record(count, cycles, second_dbc=-70, third_dbc=-76)
+    assert sampler.thd_dbc(record, cycles) == pytest.approx(10 * np.log10(10 ** -7 + 10 ** -7.6), abs=0.05)
+
+
 def test_thd_rejects_bad_records():
     with pytest.raises(ValueError):
         sampler.thd_dbc(sine_record(cycles=32), 32)
@@ -136,11 +146,12 @@ def test_read_table(tmp_path):
 
 
 def test_edge_count_must_match():
-    edges = np.arange(72) * sampler.PERIOD
+    edges = np.arange(27) * sampler.PERIOD
     with pytest.raises(ValueError):
         sampler.segment_edges(edges)
-    segments = sampler.segment_edges(np.arange(73) * sampler.PERIOD)
-    assert segments["sine"].size == 64 and segments["hold"].size == 1
+    segments = sampler.segment_edges(np.arange(28) * sampler.PERIOD)
+    assert segments["sine"].size == 19 and segments["hold"].size == 1
+    assert segments["hold"][0] == pytest.approx(27 * sampler.PERIOD)
 
 
 # ---------------------------------------------------------------- track edge
@@ -194,6 +205,66 @@ def test_track_delay_failures():
     time, sample, gate, source, drain = track_table((30e-9, 5e-9))
     with pytest.raises(ValueError):
         sampler.track_delays(time, np.zeros_like(time), gate, source, drain, 0.5)
+
+
+# ---------------------------------------------------------------- tracking delay
+def delayed_record(delay, count=19, cycles=9, gain=0.98, offset=0.01):
+    """Source and held values at the sampling edges of a record; the held sine lags by delay."""
+    edges = np.arange(count) * sampler.PERIOD
+    frequency = cycles / (count * sampler.PERIOD)
+    source = 0.891 * np.sin(2 * np.pi * frequency * edges + 0.4)
+    held = gain * 0.891 * np.sin(2 * np.pi * frequency * (edges - delay) + 0.4)
+    held += 1e-3 * np.sin(2 * np.pi * 3 * frequency * (edges - delay)) + offset
+    return held, source
+
+
+@pytest.mark.parametrize("delay", [73e-9, 87e-9, 5e-9])
+def test_tracking_delay_known_answer(delay):
+    held, source = delayed_record(delay)
+    assert sampler.tracking_delay(held, source, 9, sampler.PERIOD) == pytest.approx(delay, abs=1e-12)
+
+
+def test_tracking_delay_of_a_weak_held_sine():
+    # a sampler that holds a fifth of the input still has its delay read
+    held, source = delayed_record(475e-9, gain=0.2)
+    assert sampler.tracking_delay(held, source, 9, sampler.PERIOD) == pytest.approx(475e-9, abs=1e-11)
+
+
+def test_tracking_delay_lead_reads_negative():
+    held, source = delayed_record(-40e-9)
+    assert sampler.tracking_delay(held, source, 9, sampler.PERIOD) == pytest.approx(-40e-9, abs=1e-12)
+    # swapping the records swaps the sign
+    held, source = delayed_record(40e-9, gain=1.0, offset=0.0)
+    assert sampler.tracking_delay(source, held, 9, sampler.PERIOD) == pytest.approx(-40e-9, abs=1e-9)
+
+
+def test_tracking_delay_scales_with_the_record():
+    # the same delay on another coherent record and sampling period
+    edges = np.arange(16) * 2e-6
+    frequency = 7 / (16 * 2e-6)
+    source = np.cos(2 * np.pi * frequency * edges)
+    held = np.cos(2 * np.pi * frequency * (edges - 80e-9))
+    assert sampler.tracking_delay(held, source, 7, 2e-6) == pytest.approx(80e-9, abs=1e-12)
+
+
+def test_tracking_delay_refuses_garbled_records():
+    held, source = delayed_record(73e-9)
+    with pytest.raises(ValueError, match="degrees"):
+        sampler.tracking_delay(-held, source, 9, sampler.PERIOD)
+    with pytest.raises(ValueError, match="coherent"):
+        sampler.tracking_delay(held, source, 19, sampler.PERIOD)
+    with pytest.raises(ValueError, match="coherent"):
+        sampler.tracking_delay(held[:18], source[:18], 9, sampler.PERIOD)
+    with pytest.raises(ValueError, match="against"):
+        sampler.tracking_delay(held[:18], source, 9, sampler.PERIOD)
+    with pytest.raises(ValueError, match="fundamental"):
+        sampler.tracking_delay(held, np.full_like(source, 0.5), 9, sampler.PERIOD)
+    broken = held.copy()
+    broken[4] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        sampler.tracking_delay(broken, source, 9, sampler.PERIOD)
+    with pytest.raises(ValueError, match="period"):
+        sampler.tracking_delay(held, source, 9, 0.0)
 
 
 # ---------------------------------------------------------------- late vref

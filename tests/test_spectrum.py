@@ -55,6 +55,22 @@ def test_white_noise_sets_sndr():
     assert spectrum.analyse(record, cycles, 512).sndr_db == pytest.approx(expected, abs=0.3)
 
 
+def test_nyquist_bin_counts_once():
+    # tone of 400 codes, power 80000; alternating 4 codes, power 16: 36.99 dB
+    cycles = 1999
+    n = np.arange(SAMPLES)
+    tone = 400 * np.sin(2 * np.pi * cycles * n / SAMPLES + 0.3)
+    alternating = 4.0 * (-1.0) ** n
+    result = spectrum.analyse(tone + alternating, cycles, 512)
+    assert result.sndr_db == pytest.approx(10 * np.log10(80000 / 16), abs=0.01)
+    assert result.sfdr_db == pytest.approx(10 * np.log10(80000 / 16), abs=0.01)
+    assert result.power_db[SAMPLES // 2] == pytest.approx(-10 * np.log10(80000 / 16), abs=0.01)
+
+    # the same power one bin below Nyquist reads alike
+    below = 4.0 * np.sqrt(2) * np.cos(np.pi * (SAMPLES - 2) * n / SAMPLES)
+    assert spectrum.analyse(tone + below, cycles, 512).sndr_db == pytest.approx(36.99, abs=0.01)
+
+
 def test_incoherent_or_bad_record_fails():
     record = quantised_sine(400, 1999)
     with pytest.raises(ValueError):

@@ -57,13 +57,14 @@ xloadn loadn outn vddd 0 sg13g2_buf_2
 * Supplies start at 0 V, so the run starts from all nodes at 0 V.
 .tran 5n {tstop} 0 20n uic
 .control
-save v(sample) v(vinp) v(vinn) v(xcore.top_p) v(xcore.top_n)
+save v(sample) v(vinp_src) v(vinn_src) v(vinp) v(vinn) v(xcore.top_p) v(xcore.top_n)
 run
+let vd_source = v(vinp_src) - v(vinn_src)
 let vd_in = v(vinp) - v(vinn)
 let vd_top = v(xcore.top_p) - v(xcore.top_n)
 let clock = v(sample)
 set wr_singlescale
 set wr_vecnames
-wrdata sampler_sine_waves.txt clock vd_in vd_top
+wrdata sampler_sine_waves.txt clock vd_source vd_in vd_top
 .endc
 .end
