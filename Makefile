@@ -13,7 +13,7 @@ SEED    ?= 7
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlists test tt corners mc crossings signoff clean layout pex pex-sim rules pictures plots model sndr dnl
+.PHONY: all netlists test tt corners mc over-range short-reset crossings signoff clean layout pex pex-sim rules pictures plots model sndr weights dnl
 all: netlists layout build/ctrl/sar_ctrl.vvp build/model/sar_adc_run.vvp
 
 -include benches/include/ctrl.mk
@@ -68,6 +68,13 @@ corners: all pex
 mc: all pex
 	$(PYTHON) -m benches.dc --corner tt --seed $(SEED)
 
+# outside CI: an input beyond each end of the range, and the shortest reset
+over-range: all pex
+	$(PYTHON) -m benches.dc --corner tt --cases tests/cases/dc_over_range.txt
+
+short-reset: all pex
+	$(PYTHON) -m benches.dc --corner ss_cold --reset-cycles 4 --no-model
+
 # ---------------------------------------------------------------- model
 CORNER ?= tt
 
@@ -76,6 +83,9 @@ model: all pex
 
 sndr: all pex
 	$(PYTHON) -m benches.sndr --corner $(CORNER)
+
+weights: all pex
+	$(PYTHON) -m benches.weights --corner $(CORNER)
 
 dnl: all
 	$(PYTHON) -m benches.dnl --corner tt --seed $(SEED)

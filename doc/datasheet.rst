@@ -168,16 +168,26 @@ shows. Decision k sets data[10-k] and is taken at a common mode of about
      - decision 10 latched, data and done updated
      - idle
 
+The held value is the input as it was a short time before sample falls,
+the aperture delay, because the source and the input rppd charge the array
+through the switch. The sampler bench measures it from the phase of the held
+sine against its source: 78.2 ns at tt, 93.1 ns at ss_cold and 65.0 ns at
+ff_hot with a 1 kohm source (CI run of c333867, section 5). The model takes
+the same delay from its own sampler run at each corner.
+
 While rst_n is low, sample, comp_clk, dp, dn and done are low, so the
 bootstrap capacitors charge. The first conversion after release starts at
 cycle 0 and is valid. A reset in mid-conversion abandons that conversion,
-and the next one is valid.
+and the next one is valid. The shortest reset after power-up, 4 cycles, was
+run at ss_cold outside CI (``make short-reset`` on the tree of c333867,
+2026-12-25): the first conversion lay 0.214 LSB from the fitted line, as
+after the 8 cycles that the dc bench holds.
 
 5 Performance
 =============
 
 The table below holds every row of the specification. All figures come from
-the CI run of commit 352e84e (``.ci/run`` on a clean clone, 2026-12-25, 07:40 to 08:02 UTC, 1350 s on 8 cores), whose ``signoff run`` ended SIGNOFF PASS for ``signoff/devmono.toml``, ``signoff/sar_comparator.toml`` and ``signoff/sar_sampler.toml``. "Extracted" means that the comparator and the sampler were
+the CI run of commit c333867 (``.ci/run`` on a clean clone pinned to two cores, 2026-12-25, 14:46 to 15:26 UTC, 2425 s), whose ``signoff run`` ended SIGNOFF PASS for ``signoff/devmono.toml``, ``signoff/sar_comparator.toml`` and ``signoff/sar_sampler.toml``. "Extracted" means that the comparator and the sampler were
 simulated as Magic extracted them from their layouts (capacitance only),
 with the arrays and drivers from their schematics. "Model" means the
 real-number SystemVerilog model, fitted at the same corner from block runs
@@ -221,15 +231,15 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - extracted
    * - sampler_thd: THD at -1 dBFS near Nyquist, loaded by the array (dBc)
      - at most -66
-     - -81.96
-     - -79.36
-     - -82.01
+     - -82.11
+     - -79.37
+     - -82.12
      - extracted
    * - sampler_stress: largest terminal-pair voltage of any sampler device (V)
      - at most 1.32
-     - 1.0518
-     - 1.0682
-     - 1.0458
+     - 1.0521
+     - 1.0683
+     - 1.0463
      - extracted
    * - power_analog: vdda and vref power of the core (uW)
      - at most 10
@@ -237,7 +247,7 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - 
      - 
      - extracted
-   * - power_logic: routed controller power (uW)
+   * - power_logic: routed controller power, the report as the kit's Liberty gives it (uW)
      - at most 10
      - 4.82
      - 
@@ -251,15 +261,15 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - extracted, routed layout
    * - sndr: SNDR at -1 dBFS near Nyquist (dB)
      - at least 57
-     - 60.67
-     - 60.79
-     - 60.49
+     - 60.74
+     - 60.80
+     - 60.47
      - model
    * - sndr_stretch: the same, stretch row (dB)
      - at least 59
-     - 60.67
-     - 60.79
-     - 60.49
+     - 60.74
+     - 60.80
+     - 60.47
      - model
    * - model_agreement: largest model against transistor code difference, sixteen inputs (LSB)
      - at most 1
@@ -269,7 +279,7 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - model, extracted
    * - dnl_stretch: largest DNL under capacitor mismatch, worst of 30 samples (LSB)
      - at most 0.5
-     - 0.125
+     - 0.156
      - 
      - 
      - model, array schematic
@@ -304,6 +314,44 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - 
      - routed layout
 
+Three rows of the project's own are judged in the same run beside the
+specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+   * - model_gain_diff: model's fitted gain against the transistors' (%)
+     - at most 0.2
+     - 0.0048
+     - 0.0162
+     - 0.0510
+     - model, extracted
+   * - model_offset_diff: model's fitted offset against the transistors' (LSB)
+     - at most 0.25
+     - 0.0744
+     - 0.0660
+     - 0.0830
+     - model, extracted
+   * - core_weight_error: largest unit-group step on sar_core against its binary share (LSB)
+     - at most 0.25
+     - 0.0565
+     - 0.0572
+     - 0.0636
+     - extracted
+   * - driver_settle: MSB group settled to 0.5 LSB (ns)
+     - at most 150
+     - 20.55
+     - 27.38
+     - 14.17
+     - schematic
+
 The figures below were printed by the same run beside the rows.
 
 .. list-table::
@@ -314,33 +362,45 @@ The figures below were printed by the same run beside the rows.
      - ss_cold
      - ff_hot
    * - Model SFDR (dB)
-     - 80.28
-     - 76.20
-     - 77.91
+     - 79.57
+     - 75.11
+     - 77.67
    * - Model ENOB (bits)
-     - 9.786
-     - 9.805
-     - 9.755
+     - 9.797
+     - 9.808
+     - 9.753
    * - Model THD (dB)
-     - -78.63
-     - -75.49
-     - -77.15
+     - -78.68
+     - -74.90
+     - -76.71
    * - Sampler THD in the model's short sine run (dBc)
      - -82.21
      - -79.16
      - -82.25
+   * - Aperture delay, sampler bench (ns)
+     - 78.15
+     - 93.08
+     - 65.02
+   * - Aperture delay, the model's own sampler run (ns)
+     - 76.56
+     - 91.12
+     - 63.74
    * - Gain error, transistors (%)
      - 2.214
      - 2.118
      - 2.277
-   * - Gain error, fitted model (%)
-     - 2.230
-     - 2.123
-     - 2.341
+   * - Gain error, the model's line on the same inputs (%)
+     - 2.219
+     - 2.101
+     - 2.328
    * - Offset, transistors (LSB)
      - -0.084
      - -0.206
      - -0.087
+   * - Offset, the model's line on the same inputs (LSB)
+     - -0.159
+     - -0.140
+     - -0.170
    * - First conversion after reset, error (LSB)
      - 0.089
      - 0.214
@@ -358,15 +418,15 @@ The figures below were printed by the same run beside the rows.
      - 120.9
      - 210.2
    * - Comparator offset, no mismatch, common mode 0 V (mV)
-     - 0.092
-     - 0.072
-     - 0.092
+     - 0.088
+     - 0.068
+     - 0.088
    * - MSB group settling to 0.5 LSB, own row driver_settle (ns)
      - 20.55
      - 27.38
      - 14.17
 
-The largest DNL of the 30 mismatch samples ranged from 0.031 to 0.125 LSB (median 0.063 LSB) and the largest INL reached 0.194 LSB, with no missing code. The DNL figure is resolved to 1/64 LSB, because the ramp gives 64 conversions per code. The controller routes to 209 cells with 3137 um2 of cell area.
+The largest DNL of the 30 mismatch samples ranged from 0.031 to 0.156 LSB (median 0.063 LSB) and the largest INL reached 0.201 LSB, with no missing code. The DNL figure is resolved to 1/32 LSB, because the ramp gives 32 conversions per code. From the routed database, the controller has 209 cells with 3137.1 um2 of cell area and 463 fillers with 4624.9 um2, in a core of 89.28 x 86.94 um (7762.0 um2, 40.4% utilization) and a die of 15556.3 um2.
 
 6 Power
 =======
@@ -389,13 +449,13 @@ gate-level simulation of 64 conversions.
      - sixteen-input transistor run
      - 0.508
    * - Controller (vddd)
-     - routed controller's power report
+     - routed controller's power report, the kit's Liberty as it stands
      - 4.821
    * - Total
      - 
      - 5.729
 
-The controller's clock tree uses the kit's smallest buffer and its logic is mapped for area, which brought its power from 5.60 to 4.82 uW.
+The controller's figure is OpenROAD's report with the kit's typical Liberty as it stands, which the locked row power_logic judges. That Liberty gives each flip-flop's clock pin an unconditional internal-power group beside its conditional ones, and OpenSTA adds both, so each clock edge is counted twice. The flow bench also prints power_conditional_uw, the same design and activity with those 14 groups left out of a copy of the Liberty: 2.98 uW in the same run. It is not a row. On one flip-flop clocked at 1.6 MHz the kit's transistor netlist in ngspice draws 32 nW, the report 86 to 103 nW and the report without those groups 35 to 52 nW (``make dff-power``, 2026-12-25). The clock tree uses the kit's smallest buffer and the logic is mapped for area.
 
 7 Area
 ======
@@ -433,13 +493,13 @@ TopMetal1 plate and routing.
      - 18
      - 90
    * - sar_ctrl
-     - routed core at 40% utilization
+     - routed core, 89.28 x 86.94 um at 40.4% utilization
      - 1
-     - 7843
+     - 7762
    * - Sum
      - 
      - 
-     - 68988
+     - 68907
 
 With about a fifth more for wiring between the blocks, the macro would take about 0.083 mm2.
 
@@ -479,7 +539,7 @@ run named in section 5, and the layouts by ``make pictures``.
 9 Rows not met
 ==============
 
-Every row of the specification was met in the run of section 5, the stretch rows included, so no row is listed as unmet. The model's agreement row was met with no margin at ss_cold and ff_hot, where one of the sixteen codes each differed by 1 LSB (code 981 against 982 for the input at ideal code 972 at ss_cold, and 273 against 274 for ideal code 279 at ff_hot). The arrays, drivers and decoupling capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads in the array.
+Every row of the specification was met in the run of section 5, the stretch rows included, so no row is listed as unmet. The model's agreement row counts whole codes and was met with no margin at ss_cold and ff_hot, where one of the sixteen codes each differed by 1 LSB; the rows model_gain_diff and model_offset_diff, which resolve the model's line to a few hundredths of an LSB, put its gain within 0.051% and its offset within 0.083 LSB of the transistors' at every corner. The arrays, drivers and decoupling capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads in the array.
 
 10 Later versions
 =================

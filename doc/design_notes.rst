@@ -305,7 +305,7 @@ the CI run of a clean clone of cb70d47 (2026-12-25) the same deck took
 7 min 6 s at ss_cold inside signoff (ngspice analysis time 424 s), so the
 time follows the machine's load. The run time is not a row of the
 specification. It is recorded in the README with each CI run, and the
-bench's own time-out is 20 minutes.
+bench's own time-out is 40 minutes (4.2).
 
 4.2 CI too slow for a two-core machine
 ---------------------------------------
@@ -322,10 +322,15 @@ simulations one at a time, and the CPU that bought nothing was cut: the
 comparator offset search stops after a fixed count of bisection steps at a
 20 uV resolution, the preamplifier gain that the offset deck took for an
 unused model parameter is gone (6.4), the sampler's distortion record is 19
-conversions and 9 sine cycles in place of 64 and 31, the DNL ramp gives 32
+conversions and 9 sine cycles in place of 64 and 31 (the shortest coherent
+record whose one-sided spectrum holds the fundamental and harmonics 2 to 9
+in bins of their own: 18 bins are needed, and 19 samples give 18 besides
+DC), the DNL ramp gives 32
 conversions a code in place of 64, and the driver fault is aimed at a short
-row of its own (core_weight_error) in place of sndr's model fit. The run
-times of each bench are in the README, from the CI run of this change.
+row of its own (core_weight_error) in place of sndr's model fit. In the CI
+run of c333867 pinned to two cores CI took 2425 s and 76.4 minutes of CPU,
+and dc took at most 589 s (ff_hot) of its 40 minutes; the run time of each
+bench is in the README.
 
 4.3 Over-range judged by the code
 ---------------------------------

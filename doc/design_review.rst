@@ -190,3 +190,181 @@ was drawn.
      - low
      - Figure and slack corrected in the plan.
      - Track-edge delay, as for C1 (3.67 ns at ss_cold).
+
+5 Review at the first full build
+================================
+
+The review of the first full build, which met every row of the
+specification, found the cases below. They are mended here, except those
+that judge a cell still to be drawn again (B5, B6), which the table marks
+as waiting; section 6 does the same for the drawn core.
+The figures in the last column come from the CI run of c333867 pinned to
+two cores (README, section 1) unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - CI on a loaded machine: dc did not finish in its 20 minutes at any
+       corner. Pinned to two cores on a quiet machine CI took 63 minutes
+       (116 minutes of CPU), with dc at 16.6 of its 20 minutes, because
+       the configurations ran side by side and dc and sndr started model
+       runs of their own beside their transistor runs.
+     - high
+     - Configurations in turn, one signoff worker a core that CI may use;
+       every command bench simulates one run at a time; the offset search
+       stops after a fixed count of steps; the sampler's distortion record
+       is 19 conversions; the DNL ramp gives 32 conversions a code; the
+       unused comparator gain runs are gone; the driver fault is aimed at
+       core_weight_error; every bench's minutes at least twice its slowest
+       two-core run (design notes 4.2).
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone: 2425 s of wall
+       time and 76.4 minutes of CPU, every bench inside half its limit; the
+       per-bench table is in the README.
+   * - B2
+     - dc fitted every code, so a run with over-range inputs scored 7 LSB,
+       and excusing an input by its own code would hide a lost range.
+     - medium
+     - Over-range decided from the input: inputs within +-0.926 V are
+       fitted and scored, inputs beyond +-0.95 V must give 0 or 1023 and
+       are followed by a scored conversion, and inputs between are refused
+       (design notes 4.3).
+     - tests/test_codes.py and tests/test_waves.py, with codes at both
+       rails inside and beyond the range; dc at tt with -1.05 and +1.05 V,
+       outside CI (README): both at their rail, recovery 0.219 LSB, code
+       error 0.418 LSB.
+   * - B3
+     - model_agreement counts whole codes, so a model 0.1 LSB off and one
+       0.9 LSB off score alike.
+     - medium
+     - dc prints the model's gain and offset against the transistors',
+       the model's line taken through each input dithered over one LSB;
+       rows model_gain_diff (at most 0.2%) and model_offset_diff (at most
+       0.25 LSB), the project's own.
+     - model_gain_diff_pct 0.0048, 0.0162 and 0.0510% and
+       model_offset_diff_lsb 0.0744, 0.0660 and 0.0830 LSB at tt, ss_cold
+       and ff_hot.
+   * - B4
+     - The routed report charges an idle flip-flop about three times what
+       its transistors draw, because OpenSTA adds the clock pin's
+       unconditional internal-power group to the conditional ones.
+     - medium
+     - The locked row keeps the report; the flow bench prints beside it
+       the same design with the clock pins' unconditional groups left out,
+       and the datasheet says which is which (design notes 7.2).
+     - flow bench: power_uw 4.8205, power_conditional_uw 2.98 uW;
+       ``make dff-power`` for the single flip-flop.
+   * - B5
+     - The extracted bootstrap capacitor is about 9.9 times its boosted
+       nodes at cap_bcs, under the plan's 10.
+     - medium
+     - Waits for the sampler's redrawing in the next step: switch beside
+       the capacitor, at least 13 times at cap_bcs.
+     - Waiting: boost_ratio from the sampler bench at every corner.
+   * - B6
+     - The comparator's inp and inn both leave its left edge; din and dip
+       are open from above.
+     - medium
+     - Waits for the comparator's redrawing in the next step, and the top
+       plates' match for the drawn core.
+     - Waiting: pair capacitances of the extracted comparator; the core's
+       top_plate_match_ff.
+   * - B7
+     - The model's comp_gain was fitted, written and read, and never used.
+     - low
+     - Removed, with the two transient runs a common mode that took it
+       (design notes 6.4).
+     - tests/test_model_blocks.py and tests/test_model_sv.py read the
+       parameter file without it.
+   * - B8
+     - The datasheet stated a 4-cycle reset that no bench applied, a
+       controller power of 5.60 uW from no named run, and areas not read
+       from the routed database.
+     - low
+     - dc run at ss_cold with rst_n low for 4 cycles; the 5.60 uW figure
+       dropped; the flow bench reads the areas from the routed database.
+     - ``python3 -m benches.dc --corner ss_cold --reset-cycles 4
+       --no-model`` outside CI: first conversion 0.214 LSB from the line,
+       code error 0.496 LSB; flow bench areas in the datasheet.
+   * - B9
+     - model/params.py imported the standalone harness from benches/dc.py
+       while dc imported the model, and the steps deck repeated dc's board.
+     - low
+     - harness/board.py holds the board deck and the harness for runs
+       outside signoff, used by dc, the model's steps run and the
+       crossings runner; model/ imports nothing from benches/.
+     - tests/test_crossings.py (cell netlists); dc and the model's steps
+       run in CI.
+   * - B10
+     - The held plates trail the input while the model sampled at the
+       clock edge, so near Nyquist the model's codes differed from the
+       transistors' by up to 11 LSB.
+     - medium
+     - The model's sampler run measures the aperture delay and the model
+       takes each input that long before the sampling instant; the
+       sampler bench prints the delay at every corner (design notes 6.3).
+     - tests/test_model_sv.py converts a sine near Nyquist with and
+       without the delay; tests/test_sampler.py and
+       tests/test_model_blocks.py measure known delays; track_delay_ns
+       78.15, 93.08 and 65.02 ns at tt, ss_cold and ff_hot.
+   * - B11
+     - measure/spectrum.py counted the one-sided Nyquist bin twice.
+     - low
+     - Counted once (design notes 6.5).
+     - tests/test_spectrum.py puts power at Nyquist.
+
+6 Review of the change "whole core drawn, conversion on demand"
+===============================================================
+
+The plan was changed to draw the arrays, a driver bank and the core's top
+cell, to budget CI for two cores and to convert on demand. The cases below
+were found in that change. Only the scoring part of D1 is built here; the
+rest waits for the steps that draw the core and the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Excusing inputs whose codes are 0 or 1023 would let a top-plate
+       parasitic of 12% pass, the end inputs clipping and dropping out of
+       the fit.
+     - high
+     - Over-range decided from the input (B2); the top plates' 8% budget
+       and 3 fF match as rows of the core's configuration.
+     - Scoring: as B2. Waiting: top_plate_budget_pct and
+       top_plate_match_ff on the drawn core.
+   * - D2
+     - A host that drops start when done rises gets a second conversion.
+     - medium
+     - Pin timing stated as the synchroniser gives it, and a busy output.
+     - Waiting: conversion on demand is not built yet.
+   * - D3
+     - vssa and vssd as one net with two pins cannot pass LVS.
+     - medium
+     - One ground pin, vss, for core and macro; the controller placed
+       only in the macro.
+     - Waiting: the core's and the macro's LVS.
+   * - D4
+     - At a 4.4 um pitch the Metal5 bottom plates break Mn.b and Mn.e.
+     - medium
+     - 4.5 um pitch.
+     - Waiting: the drawn array's DRC.
+   * - D5
+     - A controller budget of 1.25 uW cannot be met as the report charges
+       it.
+     - medium
+     - Budget set bottom-up at 1.6 uW; the 25 fJ goal printed as unmet
+       until a report shows it.
+     - Waiting: the controller for conversion on demand.

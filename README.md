@@ -26,47 +26,48 @@ clock.
 ## 1 Results
 
 All figures below come from one run: `.ci/run` on a clean clone of commit
-352e84e (2026-12-25, 07:40 to 08:02 UTC, **1350 s of wall time** on 8
-cores, with a copy of the shared lock beside the clone so that the lock
-check ran). Its `signoff run` ended SIGNOFF PASS for
-`signoff/devmono.toml`, `signoff/sar_comparator.toml` and
-`signoff/sar_sampler.toml`, and `signoff/pending` held no row. The corners
-are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C).
-The column "From" says which netlist or view the figure comes from.
-Extracted means that the comparator and the sampler were simulated as Magic
-extracted them from their layouts (capacitance only), with the arrays and
-drivers from their schematics. Model means the real-number SystemVerilog
-model fitted at the same corner from block runs on those netlists. Note that
-signoff's own table labels the rows of the models configuration "met on the
-schematic", although each bench's netlist there is the extraction (its
-cells.spice reads "extracted by Magic"). A second run of `.ci/run` on a
-clean clone of 8b67040 (08:24 to 08:47 UTC, **1362 s**, lock copy beside
-it) also ended SIGNOFF PASS for all three configurations, and its
-values.csv files were identical to the first run's, as were those of a
-third run, on a clean clone of d30894a (08:51 to 09:14 UTC, 1362 s), after
-the model's runs were made to share code with the rest of the project. The datasheet is in
-`doc/datasheet.rst`.
+c333867, pinned to two cores with an empty HOME (`taskset -c 0,1 bash
+.ci/run`, 2026-12-25, 14:46 to 15:26 UTC, with a copy of the shared lock
+beside the clone so that the lock check ran). It took **2425 s of wall time
+and 76.4 minutes of CPU** (4539.7 s user and 46.0 s system, from
+`/usr/bin/time` around `.ci/run`), against 3759 s and 116 minutes for the
+same CI pinned to two cores on 40b3051 at the review. Its `signoff run`
+ended SIGNOFF PASS for `signoff/devmono.toml` (2208 s), then
+`signoff/sar_comparator.toml` (134 s) and `signoff/sar_sampler.toml`
+(66 s), and `signoff/pending` held no row. The corners are tt (1.2 V, 27 C),
+ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The column "From" says
+which netlist or view the figure comes from. Extracted means that the
+comparator and the sampler were simulated as Magic extracted them from
+their layouts (capacitance only), with the arrays and drivers from their
+schematics. Model means the real-number SystemVerilog model fitted at the
+same corner from block runs on those netlists. Note that signoff's own
+table labels the rows of the models configuration "met on the schematic",
+although each bench's netlist there is the extraction (its cells.spice
+reads "extracted by Magic"). The datasheet is in `doc/datasheet.rst`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|---|
 | main_tt, main_corners | dc code error from the fitted line (LSB) | at most 1 | 0.41 | 0.496 | 0.451 | extracted | met |
 | comp_noise | comparator input-referred noise, worst common mode from 0 to 0.5 V (uV rms) | at most 450 | 164.07 | 118.89 | 205.98 | extracted | met |
-| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, 30 mismatch samples (mV) | at most 1 | 0.215 | - | - | extracted | met (tt only, as locked) |
+| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, 30 mismatch samples (mV) | at most 1 | 0.2148 | - | - | extracted | met (tt only, as locked) |
 | comp_resolve | clock edge to valid decision for 0.5 mV, worst common mode and sign (ns) | at most 150 | 15.32 | 30.09 | 10.32 | extracted | met |
-| sampler_thd | sampler THD, -1 dBFS near Nyquist (dBc) | at most -66 | -81.96 | -79.36 | -82.01 | extracted | met |
-| sampler_stress | largest terminal-pair voltage of any sampler device, whole sampler run (V) | at most 1.32 | 1.0518 | 1.0682 | 1.0458 | extracted | met |
+| sampler_thd | sampler THD, -1 dBFS near Nyquist (dBc) | at most -66 | -82.11 | -79.37 | -82.12 | extracted | met |
+| sampler_stress | largest terminal-pair voltage of any sampler device, whole sampler run (V) | at most 1.32 | 1.0521 | 1.0683 | 1.0463 | extracted | met |
 | power_analog | analog core power from vdda and vref (uW) | at most 10 | 0.9083 | - | - | extracted | met (tt only, as locked) |
-| power_logic | routed controller power at 1.6 MHz, typical Liberty (uW) | at most 10 | 4.8205 | - | - | routed layout | met |
+| power_logic | routed controller power at 1.6 MHz, typical Liberty as the kit gives it (uW) | at most 10 | 4.8205 | - | - | routed layout | met |
 | goal power_uw | power_analog plus power_logic (uW) | at most 10 | 5.7288 | - | - | extracted, routed layout | met |
-| sndr | SNDR at -1 dBFS near Nyquist, 4096-sample coherent FFT (dB) | at least 57 | 60.67 | 60.79 | 60.49 | model | met |
-| sndr_stretch | the same, stretch row (dB) | at least 59 | 60.67 | 60.79 | 60.49 | model | met |
+| sndr | SNDR at -1 dBFS near Nyquist, 4096-sample coherent FFT (dB) | at least 57 | 60.74 | 60.80 | 60.47 | model | met |
+| sndr_stretch | the same, stretch row (dB) | at least 59 | 60.74 | 60.80 | 60.47 | model | met |
 | model_agreement | largest difference between model and transistor codes, sixteen inputs (LSB) | at most 1 | 0 | 1 | 1 | model, extracted | met |
-| dnl_stretch | largest DNL from the model's code density, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.125 | - | - | model, array schematic | met |
+| dnl_stretch | largest DNL from the model's code density, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.1562 | - | - | model, array schematic | met |
 | logic_bench | failed checks of the self-checking bench around the model | 0 | 0 | - | - | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset in Icarus | 0 | 0 | - | - | RTL in Icarus | met |
 | flow_drc | violations after detailed routing of sar_ctrl | 0 | 0 | - | - | routed layout | met |
 | flow_setup_slow, flow_hold_slow | worst slacks, slow Liberty (1.08 V, 125 C), 5% derate (ns) | at least 0 | 9.65, 0.3735 | - | - | routed layout | met |
 | flow_setup_fast, flow_hold_fast | worst slacks, fast Liberty (1.32 V, -40 C), 5% derate (ns) | at least 0 | 9.854, 0.1283 | - | - | routed layout | met |
+| model_gain_diff | model's fitted gain against the transistors', own row (%) | at most 0.2 | 0.0048 | 0.0162 | 0.0510 | model, extracted | met |
+| model_offset_diff | model's fitted offset against the transistors', own row (LSB) | at most 0.25 | 0.0744 | 0.0660 | 0.0830 | model, extracted | met |
+| core_weight_error | largest unit-group step on sar_core against its binary share, own row (LSB) | at most 0.25 | 0.0565 | 0.0572 | 0.0636 | extracted | met |
 | driver_settle | MSB group settled to 0.5 LSB, own row (ns) | at most 150 | 20.55 | 27.38 | 14.17 | schematic | met |
 | lu_b_distance, lu_b_violations | farthest N+ point from a substrate tie, both drawn cells (um); areas beyond 20 um | at most 20; 0 | 10.77; 0 | - | - | layout | met |
 | wide_metal_* | spaces under the wide-metal rules, Metal1, Metal2 to 5, TopMetal2 | 0 | 0 | - | - | layout | met |
@@ -74,28 +75,97 @@ the model's runs were made to share code with the rest of the project. The datas
 | sar_sampler sampler_stress | stress over the short sampler bench, on the sampler's own configuration (V) | at most 1.32 | 1.0511 | 1.068 | 1.0497 | extracted | met, DRC and LVS clean |
 
 All four planted faults were caught in the same run. Crossing the outputs
-of the p-side drivers of the 128-unit and 64-unit groups in sar_core drops
-the model's SNDR to 19.88 dB (sndr). Clearing the comparator enable one
-cycle late in sar_ctrl gives 80 failures on the logic bench (logic_bench).
-The bootstrap capacitor given a tenth of its side fails sampler_thd
-(-6.11 dBc at ss_cold), and the comparator's substrate tie strip left out
-of its layout script fails DRC. Other figures that the run printed are
-listed below.
+of the p-side drivers of the 128-unit and 64-unit groups in sar_core fails
+core_weight_error (64.03 to 64.46 LSB over the three corners). Clearing the
+comparator enable one cycle late in sar_ctrl gives 80 failures on the logic
+bench (logic_bench). The bootstrap capacitor given a tenth of its side
+fails sampler_thd (-20.78 to -6.85 dBc over the three corners), and the
+comparator's substrate tie strip left out of its layout script fails DRC.
+Other figures that the run printed are listed below.
 
 | Figure | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model SFDR (dB) | - | 80.28 | 76.20 | 77.91 |
-| model ENOB (bits) | - | 9.786 | 9.805 | 9.755 |
-| dc gain error, transistors against the fitted model (%) | model within 0.2 | 2.214, 2.230 | 2.118, 2.123 | 2.277, 2.341 |
+| model SFDR (dB) | - | 79.57 | 75.11 | 77.67 |
+| model ENOB (bits) | - | 9.797 | 9.808 | 9.753 |
+| dc gain error, transistors and the model's line (%) | model within 0.2 | 2.214, 2.219 | 2.118, 2.101 | 2.277, 2.328 |
+| dc offset, transistors and the model's line (LSB) | model within 0.25 | -0.084, -0.159 | -0.206, -0.140 | -0.087, -0.170 |
+| aperture delay, sampler bench, held sine against its source (ns) | - | 78.15 | 93.08 | 65.02 |
+| aperture delay, the model's own sampler run (ns) | - | 76.56 | 91.12 | 63.74 |
 | sampler droop over the hold (LSB) | at most 0.25 at ff_hot | 0.020 | -0.002 | 0.099 |
 | sampler track edge, sample rising to the switch conducting (ns) | well inside 2.4 us | 2.62 | 3.67 | 2.02 |
 | current into vref while vref is held at 0 V (uA) | - | 0.048 | 0.039 | 0.056 |
 | dc first conversion after reset, error (LSB) | - | 0.089 | 0.214 | 0.205 |
-| dc offset (LSB) | - | -0.084 | -0.206 | -0.087 |
 | dc power, vdda and vref (uW) | - | 0.401, 0.508 | 0.330, 0.547 | 0.519, 0.544 |
 | comparator preamplifier gain at common mode 0 V | at least 4 | 8.62 | 11.89 | 8.17 |
 | comparator noise with the latch term at common mode 0 V (uV rms) | - | 168.6 | 120.9 | 210.2 |
-| dc transient, ngspice analysis time (s) | - | 790 | 678 | 738 |
+| controller power without the clock pins' unconditional internal-power groups (uW) | - | 2.98 | - | - |
+
+The flow bench prints two controller powers for the same routed design and
+activity. power_uw, the locked row, is OpenROAD's report with the kit's
+typical Liberty as it stands. power_conditional_uw leaves the 14
+unconditional internal-power groups of the flip-flops' clock pins out of a
+copy of that Liberty, because OpenSTA adds them to the conditional groups
+and so counts each clock edge twice; on a single flip-flop the kit's
+transistor netlist in ngspice draws 32 nW where the report gives 86 to
+103 nW (`make dff-power`, design notes 7.2).
+
+### Run time of each bench
+
+Each figure is the wall time of one run of the CI run above, from the
+command file that signoff writes when it starts the run to the last file
+written in its folder (`python3 scripts/run_times.py build/signoff/*/`).
+No more simulations ran at once than cores; signoff runs a drawn cell's
+KLayout DRC (68 s for the comparator) beside its bench runs, which is not a
+simulation, so for that minute three processes shared the two cores. Each
+run's wall time is therefore about its CPU time: the runs add up to about
+4650 s with the build and tests, against 4586 s of CPU. Every run finished inside half of its bench's limit
+(`minutes` in the configuration, stated there with these figures).
+
+| Bench | tt (s) | ss_cold (s) | ff_hot (s) | Limit (min) |
+|---|---|---|---|---|
+| dc | 538 | 498 | 589 | 40 |
+| sndr | 136 | 140 | 171 | 10 |
+| sampler | 74 | 75 | 69 | 10 |
+| weights | 64 | 60 | 71 | 5 |
+| comp_speed | 57 | 57 | 57 | 5 |
+| comp_noise | 15 | 15 | 15 | 5 |
+| driver | 6 | 7 | 6 | 5 |
+| comp_offset, 30 mismatch samples at tt | 19 to 24 each, 634 in all | - | - | 5 |
+| dnl, 30 mismatch samples at tt | 9 to 15 each, 356 in all | - | - | 5 |
+| flow | 42 | - | - | 10 |
+| logic | 1 | - | - | 5 |
+| layout_rules | under 1 | - | - | 5 |
+| sar_comparator: comp_speed | 65 | 66 | 62 | 5 |
+| sar_comparator: KLayout DRC | 68 | - | - | - |
+| sar_sampler: sampler_edge | 31 | 33 | 32 | 5 |
+
+| Fault | Row it fails | Rerun (s) |
+|---|---|---|
+| bootstrap_cap_decimal | sampler_thd, after rebuilding and extracting the sampler | 295 |
+| driver_groups_swapped | core_weight_error | 219 |
+| comparator_enable_late | logic_bench | 1 |
+| comparator_ptap_missing | DRC of sar_comparator | 6 |
+
+devmono's spec stage took 1913 s and its faults 295 s, the two faults
+running side by side.
+
+### Runs outside CI
+
+Two dc runs were made outside CI on 2026-12-25 from 14:30 UTC, each alone
+on one core, on the tree committed as c333867:
+
+- `python3 -m benches.dc --corner tt --cases tests/cases/dc_over_range.txt`:
+  sixteen in-range inputs with -1.05 V and +1.05 V among them, each
+  followed by a small input. Both over-range inputs gave their rail code
+  (0 and 1023), the conversions after them lay at most 0.219 LSB from the
+  line, the code error was 0.418 LSB, and the model gave the same codes on
+  every input (model_error_lsb 0, gain 0.005% and offset 0.084 LSB from
+  the transistors'). It took 13 min 29 s.
+- `python3 -m benches.dc --corner ss_cold --reset-cycles 4 --no-model`:
+  rst_n low for 4 clock cycles after power-up, the shortest that the
+  datasheet allows, in place of the bench's 8. The first conversion lay
+  0.214 LSB from the line and the code error was 0.496 LSB, both as with 8
+  cycles in the CI run.
 
 The sixteen-input test under mismatch (`make mc SEED=7`, run on the cells of
 beb09e5 on 2026-12-25, extracted comparator and sampler) gave a code error
@@ -148,8 +218,12 @@ make test
 `make test` netlists the cells from their schematics, draws the layouts,
 builds the controller for co-simulation, and runs its Icarus testbench and
 the measurement tests. CI (`.ci/run`) then runs `signoff run` on each
-configuration in `signoff/` and prints `signoff/pending`, the list of rows
-and parts not met or not built yet.
+configuration in `signoff/`, one after another, each with one signoff
+worker per core that CI may use (`-j`), and prints `signoff/pending`, the
+list of rows and parts not met or not built yet, then its wall and CPU
+time. Every command bench starts its simulations one at a time, because
+signoff counts it as one run, so no more simulations run at once than
+there are cores.
 
 The other targets are listed below.
 
@@ -158,6 +232,8 @@ The other targets are listed below.
 | `make tt` | sixteen-input test on transistors at 1.2 V and 27 C, each code against its ideal code |
 | `make corners` | the same at tt, ss_cold and ff_hot |
 | `make mc SEED=7` | the same at tt with the PDK's mismatch models |
+| `make over-range` | the sixteen-input test at tt with an input beyond each end of the range, each followed by a small input |
+| `make short-reset` | the sixteen-input test at ss_cold with rst_n low for 4 cycles after power-up, without the model |
 | `make layout` | draws the comparator and the sampler into `build/layout/` |
 | `make pex` | extracts and matches both drawn cells into `build/extracted/` |
 | `make pex-sim` | runs both drawn cells' configurations: DRC, LVS, extraction and their rows |
@@ -166,7 +242,9 @@ The other targets are listed below.
 | `make crossings` | runs each block's shortest bench at the corner crossings, recorded in devmono crossings |
 | `make model CORNER=tt` | fits the model's parameters from the block runs at a corner and prints them |
 | `make sndr CORNER=ss_cold` | fits the model at a corner and prints SNDR, SFDR and ENOB of a 4096-sample coherent FFT at -1 dBFS near Nyquist |
+| `make weights CORNER=tt` | each unit group's step on sar_core against its binary share (row core_weight_error) |
 | `make dnl SEED=7` | DNL from the model's code density with the arrays of one mismatch sample at tt |
 | `make logic` | builds and runs the controller's self-checking bench around the model in Icarus |
-| `make flow` | takes sar_ctrl through OpenROAD-flow-scripts on ihp-sg13g2 and prints DRC, slacks and power |
+| `make flow` | takes sar_ctrl through OpenROAD-flow-scripts on ihp-sg13g2 and prints DRC, slacks, both powers and the routed areas |
+| `make dff-power` | one sg13g2_dfrbpq_1 clocked at 1.6 MHz: OpenSTA with the kit's Liberty, with its clock pins' unconditional groups left out, and the kit's netlist in ngspice |
 | `make plots` | draws the datasheet's curves in `doc/` from the run folders of the last `signoff run` |
