@@ -330,7 +330,10 @@ conversions a code in place of 64, and the driver fault is aimed at a short
 row of its own (core_weight_error) in place of sndr's model fit. In the CI
 run of c333867 pinned to two cores CI took 2425 s and 76.4 minutes of CPU,
 and dc took at most 589 s (ff_hot) of its 40 minutes; the run time of each
-bench is in the README.
+bench is in the README. A second such run, of 812ad05 after a restart of
+the machine, took 3254 s and 103.0 minutes of CPU with most runs 30 to 50%
+longer (dc at most 826 s, sndr at most 226 s of its 10 minutes), so the
+margin to 60 minutes of wall time is about 10% on such a machine.
 
 4.3 Over-range judged by the code
 ---------------------------------

@@ -226,7 +226,9 @@ two cores (README, section 1) unless a run is named.
        two-core run (design notes 4.2).
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone: 2425 s of wall
        time and 76.4 minutes of CPU, every bench inside half its limit; the
-       per-bench table is in the README.
+       per-bench table is in the README. A second run on 812ad05, after a
+       restart of the machine: 3254 s and 103.0 minutes, the same figures,
+       every bench still inside half its limit.
    * - B2
      - dc fitted every code, so a run with over-range inputs scored 7 LSB,
        and excusing an input by its own code would hide a lost range.

@@ -44,6 +44,8 @@ same corner from block runs on those netlists. Note that signoff's own
 table labels the rows of the models configuration "met on the schematic",
 although each bench's netlist there is the extraction (its cells.spice
 reads "extracted by Magic"). The datasheet is in `doc/datasheet.rst`.
+A second CI run, of 812ad05, printed the same figures in every row; its
+times are under "Run time of each bench".
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -148,6 +150,22 @@ run's wall time is therefore about its CPU time: the runs add up to about
 
 devmono's spec stage took 1913 s and its faults 295 s, the two faults
 running side by side.
+
+A second run of the same command, on a clean clone of 812ad05 (the README
+and datasheet of this run on top of c333867, with no change to a bench,
+cell or configuration) on the same kind of machine after a restart,
+2026-12-25 from 16:21 to 17:15 UTC, printed the same figure in every row
+of all three configurations and ended SIGNOFF PASS for each. It took
+**3254 s of wall time and 103.0 minutes of CPU** (6120.8 s user and 58.2 s
+system): devmono 2964 s (spec 2667 s, faults 296 s), sar_comparator 175 s
+and sar_sampler 94 s. Most runs took 30 to 50% longer than above (dc 793,
+747 and 826 s at tt, ss_cold and ff_hot; sndr 204, 202 and 226 s; sampler
+112, 112 and 103 s; comp_speed 78, 76 and 79 s; comp_offset 26 to 33 s a
+sample), the weights runs about as long (69, 63 and 67 s) and the driver
+fault's rerun shorter (186 s); the cause of the difference was not looked
+into. Every run of that CI run too finished inside half of its bench's
+limit, the closest being sndr at ff_hot, 226 s of 10 minutes, and dc at
+ff_hot, 826 s of 40 minutes.
 
 ### Runs outside CI
 
