@@ -23,7 +23,6 @@ import sys
 from pathlib import Path
 
 from harness import board
-from harness.board import standalone
 from measure import codes
 from measure import waves
 from model import params
@@ -244,7 +243,7 @@ def main() -> int:
             f"_reset{args.reset_cycles}" if args.reset_cycles != RESET_CYCLES else "",
             f"_{args.variant}" if args.variant else "",
         ])
-        standalone(args.corner, args.seed, variant)
+        board.standalone(args.corner, args.seed, variant)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]

@@ -239,6 +239,14 @@ def conditional_liberty(text: str) -> tuple[str, int]:
     return "".join(parts), len(removed)
 
 
+def write_conditional_liberty(folder: Path) -> tuple[Path, int]:
+    """The kit's typical Liberty without the clock pins' unconditional groups, written into folder."""
+    path = folder / LIBERTY["typ"].replace(".lib", "_conditional.lib")
+    text, removed = conditional_liberty((kit_views() / "lib" / LIBERTY["typ"]).read_text())
+    path.write_text(text)
+    return path, removed
+
+
 # ---------------------------------------------------------------- main
 def main() -> int:
     folder = work_folder()
@@ -263,9 +271,7 @@ def main() -> int:
         flow_report.activity(flow_report.section(parts, "activity"))
         figures["power_uw"] = flow_report.total_power_uw(flow_report.section(parts, "power"))
 
-        conditional = folder / LIBERTY["typ"].replace(".lib", "_conditional.lib")
-        text, removed = conditional_liberty((kit_views() / "lib" / LIBERTY["typ"]).read_text())
-        conditional.write_text(text)
+        conditional, removed = write_conditional_liberty(folder)
         parts = measure("power", "typ", paths, folder, liberty=conditional, name="power_conditional",
                         VCD=vcd, SCOPE=SCOPE)
         flow_report.activity(flow_report.section(parts, "activity"))

@@ -10,8 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from benches.flow import LIBERTY, StepError, conditional_liberty, kit_views, run  # noqa: E402
+from benches.flow import LIBERTY, StepError, kit_views, run, write_conditional_liberty  # noqa: E402
 from measure import flow_report  # noqa: E402
+from model.params import spiceinit  # noqa: E402
 
 CELL      = "sg13g2_dfrbpq_1"
 DRIVER    = "sg13g2_buf_1"
@@ -123,15 +124,11 @@ report_power -digits 6
 def main() -> int:
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "dff_power").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = ["set num_threads=1", "set ng_nomodcheck"]
-    spiceinit += [f"osdi {kit_models()}/osdi/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
+    spiceinit(folder)
 
     try:
         kit = kit_views() / "lib" / LIBERTY["typ"]
-        conditional = folder / LIBERTY["typ"].replace(".lib", "_conditional.lib")
-        text, removed = conditional_liberty(kit.read_text())
-        conditional.write_text(text)
+        conditional, removed = write_conditional_liberty(folder)
 
         rows = {}
         for state in LEVELS:
