@@ -167,6 +167,15 @@ into. Every run of that CI run too finished inside half of its bench's
 limit, the closest being sndr at ff_hot, 226 s of 10 minutes, and dc at
 ff_hot, 826 s of 40 minutes.
 
+Commit 6d6a280 changes no figure (one function writes the flow bench's
+conditional Liberty copy for both it and `make dff-power`). CI on a clean
+clone of it with an empty HOME printed the same figure in every row and
+ended SIGNOFF PASS for all three configurations twice on 2026-12-25:
+unpinned on 8 cores from 17:22 UTC in 1193 s of wall time (6020.7 s user
+and 55.9 s system), and pinned to two cores from 17:42 UTC in 2993 s of
+wall time and 94.5 minutes of CPU (5622.4 s user and 49.2 s system), with
+dc at most 778 s (ff_hot) and sndr at most 183 s (tt).
+
 ### Runs outside CI
 
 Two dc runs were made outside CI on 2026-12-25 from 14:30 UTC, each alone
