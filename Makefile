@@ -30,16 +30,28 @@ cells/sar_array.sch cells/sar_array.sym: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py
 
 # ---------------------------------------------------------------- layout
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/sar_sampler_well.spice
+
+define draw
+	@mkdir -p build/layout
+	rm -f build/layout/$(1).gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(1).tcl </dev/null > $(1).magic.log 2>&1 || { tail -20 $(1).magic.log; exit 1; }
+	@test -s build/layout/$(1).gds || { echo "layout: magic wrote no build/layout/$(1).gds"; tail -20 build/layout/$(1).magic.log; exit 1; }
+endef
 
 build/layout/%.gds: layout/%.tcl
-	@mkdir -p $(@D)
-	rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
-	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 $(@D)/$*.magic.log; exit 1; }
+	$(call draw,$*)
+
+# The sampler's script also writes its boost n-well for the benches, so a
+# missing well file reruns it.
+build/layout/sar_sampler.gds build/layout/sar_sampler_well.spice &: layout/sar_sampler.tcl
+	rm -f build/layout/sar_sampler_well.spice
+	$(call draw,sar_sampler)
+	@test -s build/layout/sar_sampler_well.spice || { echo "layout: magic wrote no build/layout/sar_sampler_well.spice"; exit 1; }
 
 pex: layout netlists
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) -m measure.pairs build/extracted/sar_comparator.spice inp/inn din/dip lp/ln
 
 pex-sim: layout netlists
 	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done

@@ -150,8 +150,10 @@ rrst rst_src rst_n 50
 xcore vinp vinn vref_core vdda 0 sample comp_clk {dp} {dn} outp outn sar_core
 xctrl clk rst_n outp sample comp_clk {dp} {dn} {data} done vddd 0 sar_ctrl_cosim
 
-* Supplies start at 0 V, so the run starts from all nodes at 0 V.
-.tran 5n {stop:.4e} 0 20n uic
+* Supplies start at 0 V, so the run starts from all nodes at 0 V.  The
+* largest step is 10 ns, because with 20 ns the run at ss_cold stopped with
+* 'timestep too small' while the latch resolved a 0.2 mV input.
+.tran 5n {stop:.4e} 0 10n uic
 .control
 * XSPICE devices pull trtol down to 1 for the whole circuit; xtrtol restores it
 set xtrtol=7

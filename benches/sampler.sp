@@ -62,6 +62,13 @@ rstn stnr stn 49
 * ---------------------------------------------------------------- samplers and arrays
 xsp pinp topp smp vrefp vdda 0 sar_sampler
 xsn pinn topn smp vrefn vdda 0 sar_sampler
+
+* ---------------------------------------------------------------- boost wells
+* Magic extracts no well capacitance, so the boost n-well that the layout
+* script measured hangs on each boosted node as the kit's well junction.
+.include $ROOT/build/layout/sar_sampler_well.spice
+xwellp xsp.boost 0 ddnwpsub ab={boost_well_area * 1p} pb={boost_well_perimeter * 1u}
+xwelln xsn.boost 0 ddnwpsub ab={boost_well_area * 1p} pb={boost_well_perimeter * 1u}
 xap bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 topp vref 0 sar_array
 xan bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 topn vref 0 sar_array
 xcwp topp 0 cparasitic C=250f

@@ -86,10 +86,10 @@ T {matched to MR1} 240 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 0 0 1 {name=l26 lab=clkb}
 C {lab_pin.sym} 180 0 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 180 30 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -40 0 0 0 {name=CD1 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
-T {50 fF: sets the preamplifier noise and gain} -360 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -40 0 2 0 {name=CD1 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+T {50 fF: sets the preamplifier noise and gain, TopMetal1 (PLUS) on vss as a shield} -360 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 30 0 0 {name=l29 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 280 0 0 0 {name=CD2 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 0 2 0 {name=CD2 model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 280 30 0 1 {name=l30 lab=vss}
 
 T {regenerative latch} 500 -580 0 0 0.3 0.3 {}

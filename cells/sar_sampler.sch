@@ -35,7 +35,7 @@ C {lab_pin.sym} 60 -310 0 1 {name=l11 lab=top}
 C {lab_pin.sym} 60 -340 0 1 {name=l12 lab=vss}
 T {bootstrap capacitor and its charger} 300 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 340 -340 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
-T {940 fF: over 10x the gate node, boost at least 0.9 vref after layout} 370 -360 0 0 0.2 0.2 {}
+T {940 fF: over 20x its load on the boosted nodes, well included} 370 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 -370 0 0 {name=l13 lab=boost}
 C {lab_pin.sym} 340 -310 0 0 {name=l14 lab=cbot}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -440 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -202,3 +202,7 @@ C {sg13g2_pr/cap_cmim.sym} 460 180 0 0 {name=C7 model=cap_cmim w=4e-6 l=4e-6 m=1
 T {hold: kick from track_d} 440 130 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 150 0 0 {name=l121 lab=hold}
 C {lab_pin.sym} 460 210 0 0 {name=l122 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 180 0 0 {name=C8 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {gctl: slow fall, so M9 and M10 do not drain the gate} 580 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 150 0 0 {name=l127 lab=gctl}
+C {lab_pin.sym} 600 210 0 0 {name=l128 lab=vss}

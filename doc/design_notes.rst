@@ -128,6 +128,52 @@ comp_speed required outp to be at or above 0 V before the first decision.
 On the extracted cell outp sat at -0.2 uV, a valid low, and the check
 failed. The bench's marker for a missing value is now -9.
 
+2.11 Input pair pattern that could not be mirrored
+--------------------------------------------------
+
+With inp leaving the redrawn cell on its left edge and inn on its right,
+the two routes must be mirror images, but the first cut's pattern
+D A B B A D over D B A A B D maps each A unit onto an A unit in the mirror.
+The pair is now D A B A B D over D B A B A D. Both centroids still lie on
+the centre of the pair, and each unit's mirror image is a unit of the other
+device, so every partner net (din and dip, x1 and x2, lp and ln) is drawn
+once on the right and mirrored with the nets swapped. The redrawn cell's
+first cut failed DRC where a p-tap drop sat 0.2 um from the strip's end
+(M1.c1), a drop had too little Metal2 (M2.d), and two vss drops stood
+0.345 um apart on one track (V2.b, M2.b); each was mended in the script.
+
+2.12 Latch nodes crossing in the same order
+-------------------------------------------
+
+The first extraction of the redrawn cell put 0.325 fF more on ln than on
+lp, because the two nets crossed the centre line in two channels in the
+same order, each time with ln on the busier side. Their order in the NMOS
+gate channel is now the reverse of that in the channels above, which left
+0.010 fF between them.
+
+2.13 Matched totals with an offset of 0.2 mV
+--------------------------------------------
+
+Three changes to the redrawn cell, clk tracks on both sides of lp and ln,
+t2 on both outer strips of MH1 and MH2, and the lp, tail and clkb links
+moved, brought din and dip within 0.09 fF and cut din's coupling to clkb
+from 3.8 to 0.5 fF, yet moved the offset at tt from +0.05 to -0.21 mV
+(``signoff sim signoff/devmono.toml comp_offset --corner tt --samples 0``).
+The link positions alone swung it by about 0.4 mV, because a coupling to a
+node that moves during the decision (clk, tail, the latch nodes) counts as
+much as a static imbalance, and the 0.55 mV per fF figure of din and dip
+does not predict it. The changes were taken out again, and the kept layout
+reads +0.04 to +0.06 mV at every common mode.
+
+2.14 Input ports at two heights
+-------------------------------
+
+inp and inn each own one track in each of the two channels beside the
+lower pair row, in swapped order, so the first cut labelled them 0.55 um
+apart in height, and the arrays' routes could not have been exact mirror
+images. Each port is now a Metal4 bar at its edge over all four tracks,
+contacted on its own two, and the two bars are mirror images.
+
 3 Sampler
 =========
 
@@ -288,6 +334,75 @@ sample edge, and a crashed run counts as no catch. A switch that never
 conducts is now reported as a track-edge delay beyond the tracking phase,
 and the fault fails sampler_thd at every corner (-20.1 dBc at tt).
 
+3.12 Compact sampler drawing
+----------------------------
+
+The sampler was redrawn at 58.9 x 45.2 um (2663 um2, from 8997 um2). One
+row of devices stands on a channel of 15 Metal3 tracks at a 0.8 um pitch,
+the phase logic on the left and the switch pair and bootstrap devices on
+the right, under the bootstrap capacitor. The gate net runs on one Metal2
+line 11.4 um long and the boost net on Metal3 over it for 4.6 um, because
+on Metal2 it would cross the gate line at M4, whose gate and drain are on
+the two nets; the coupling between the two boosted nets costs nothing. The
+wiring from them to fixed nets fell from 23.6 to 7.6 fF. The first cut
+failed DRC on a Metal4 pad under its minimum area (M4.d), 1.17 um between
+the boost well and the vdda well (NW.b1, NBL.d), and a notch left by a
+resistor tie (M1.b), each mended in the script. The compact cell's THD in
+the sampler bench is 3 to 5 dB worse than the first drawing's (about
+-77 to -78 dBc against -79 to -82 dBc); the cause was not looked into.
+
+3.13 Gate drained at the track edge in the compact sampler
+----------------------------------------------------------
+
+The first compact drawing gave gctl, the gate of the boost PMOS M5, about
+4 fF of wiring where the first drawing had given it 16 fF by accident. gctl
+then fell about 1 ns earlier at the track edge, M5 joined the gate to the
+boost node while casc was still near 0 V and dis still high, and M9 and M10
+drained the gate and part of the bootstrap charge to vss at every track
+edge. A Metal4 plate under C3 restored the delay, but
+it was a timing element that the schematic did not hold, so the schematic
+alone would have lost the race. gctl now carries its own edge load C8, a
+4 x 4 um cap_cmim to vss like C4 to C7, in the schematic and the layout
+(33 fF on gctl with its 8.8 fF of wiring at tt). In the sampler bench M5
+still starts to conduct 0.1 to 0.5 ns before dis falls through 0.5 V at
+the three corners, but the boost node starts every tracking phase at
+1.000 V and the switch's Vgs settles at 0.94 to 0.98 V, so no charge is
+lost that a run can see. The schematic with C8 was not simulated on its
+own.
+
+3.14 Boost ratio read across a settling vref
+--------------------------------------------
+
+The first boost ratio took the fall of the switch's Vgs between the first
+two DC conversions of the sampler bench. They follow the 5 us stretch
+with vref held at 0 V, and vref is still 36 mV low when the bootstrap
+capacitor is charged for the first of them, so the fall read 8.4 on the
+first drawing at ff_hot and went negative on the n side of the compact
+drawing at tt and ss_cold. The ratio is now taken from the second DC
+conversion and the full-scale hold at the end of the bench, which hold the
+opposite inputs long after vref has settled, and each side's two readings
+are solved with the boost node's level before tracking, so a slow vref
+cannot pass for a load. On the first drawing with its boost well, the
+ratio read that way was 25.7 at ss_cold on both sides.
+
+3.15 Boost n-well
+-----------------
+
+Magic's IHP technology extracts no well capacitance, and the n-well of M4
+and M5 sits on the boost node. The layout script draws that well as one
+rectangle, 12.77 um2 with a perimeter of 14.77 um, and writes both figures
+beside the GDS (build/layout/sar_sampler_well.spice). The sampler's two
+benches hang the kit's n-well to substrate junction (ddnwpsub, the outer
+junction of the kit's isolated-box model, with its area, perimeter and
+corner terms) on each boost node with those figures, so the well is part
+of every sampler run and of the boost ratio. It gives 13.5 fF at zero bias
+and 9.2 fF at tt over the boost node's 0.95 to 1.95 V in tracking (8.8 fF
+at -40 C, 9.3 fF at 85 C), from an AC run of the junction alone. The
+fixed corner term, 5.6 fF at zero bias, is most of it. The converter's
+other benches (dc, weights, sndr and the model's runs) simulate the
+extracted sampler without the well, which lowers their boost by about
+1%.
+
 4 Whole converter
 =================
 
@@ -350,6 +465,20 @@ Run outside CI at tt with -1.05 V and +1.05 V among the sixteen inputs
 (``python3 -m benches.dc --corner tt --cases tests/cases/dc_over_range.txt``,
 2026-12-25), both gave their rail code, the conversions after them lay
 0.219 LSB from the line at most, and the code error was 0.418 LSB.
+
+4.4 Timestep too small with both cells redrawn
+----------------------------------------------
+
+With the redrawn comparator and sampler together, the sixteen-input run at
+ss_cold stopped at 155.33 us with 'timestep too small'
+(``python3 -m benches.dc --corner ss_cold``, 2026-12-25). The comparator
+was resolving 0.2 mV at a common mode of 13 mV, with its latch nodes half
+way through regeneration. The same run passed with either cell alone
+redrawn (code error 0.568 and 0.580 LSB), and stopped at the same instant
+with gmin raised to 1e-11, so no single node of either cell was found to
+cause it. With the largest time step cut from 20 to 10 ns the run passed
+(code error 0.410 LSB, ngspice analysis time 559 s against about 500 s), so
+dc now runs with 10 ns.
 
 5 Bottom-plate driver
 =====================

@@ -4,9 +4,12 @@
 # Every device is a kit PCell without guard ring or vias.  Sources and drains
 # drop on Metal2 to Metal3 tracks in the channel below their row, gates rise on
 # Metal4 to the channel above, so the two never cross on one layer.  Nets that
-# appear in more than one channel are joined by vertical Metal4 lines.  The
-# core is mirrored about x = 16, because a fraction of a femtofarad between the
-# two halves of din, dip, lp or ln shows as a systematic offset.
+# appear in more than one channel are joined by vertical Metal4 links.  The
+# cell is the mirror image of itself about x = 0 with the partner nets swapped,
+# because a fraction of a femtofarad between the two halves of din, dip, lp or
+# ln shows as a systematic offset.  Where two partners must cross the centre,
+# they take adjacent tracks between two tracks of one net, and their order is
+# reversed in the next channel that holds both.
 
 drc off
 snap internal
@@ -19,34 +22,58 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# ---------------------------------------------------------------- floorplan
-# channel bases (track 0) and track pitch
-array set base {c0 61.4 c1 44.5 c2 34.4 c3 17.9 c4 0.0}
-set pitch 0.8
+# ---------------------------------------------------------------- nets
+array set partner {
+    inp inn  din dip  lp ln  x1 x2  lpb lnb  lpd lnd  outp outn  sp sn
+}
+foreach {a b} [array get partner] { set partner($b) $a }
 
-# Track index of each net in each channel, 0 being the lowest.  Partner nets
-# whose spans do not overlap share a track.  Where they overlap, the order in
-# one channel is reversed in another, so that each side sees the same
-# neighbours and via depths in all.
+proc mirror {net} {
+    global partner
+    if {[info exists partner($net)]} { return $partner($net) }
+    return $net
+}
+
+# nets whose tracks span the centre line alike on both sides
+set common {vdd vss clk clkb tail ltail}
+
+# ---------------------------------------------------------------- floorplan
+# channel bases (track 0) and track pitch, from the bottom up
+set pitch 0.55
+set edge  16.1
+array set base {cE 0.0 cD 9.75 cC 21.15 cB 29.25 cA 39.05}
+set top 43.4
+set yN 7.5
+set yB 18.4
+set yA 26.5
+set yP 37.3
+
+# Track indices of each net in each channel, 0 being the lowest.  Partners
+# that stay on their own side share one track.
 array set track {
-    c0,lp 0     c0,ln 1     c0,lpb 2    c0,lnb 2    c0,lpd 3    c0,lnd 3
-    c0,outp 4   c0,outn 5   c0,clk 6    c0,clkb 7
-    c1,inp 0    c1,inn 1    c1,vdd 2    c1,tail 3   c1,clkb 4   c1,t1 5
-    c1,t2 6     c1,outp 7   c1,outn 7   c1,lpd 8    c1,lnd 8    c1,lpb 9
-    c1,lnb 9    c1,x1 10    c1,x2 10    c1,lp 11    c1,ln 11
-    c2,inp 0    c2,vdd 1    c2,din 2    c2,tail 3   c2,dip 4    c2,vss 5
-    c2,inn 6
-    c3,ln 0     c3,lp 1     c3,lpb 2    c3,lnb 2    c3,lpd 3    c3,lnd 3
-    c3,outn 4   c3,outp 5   c3,clk 6    c3,clkb 7   c3,vss 8    c3,dip 9
-    c3,tail 10  c3,din 11   c3,vdd 12
-    c4,vss 0    c4,clkb 1   c4,ltail 2  c4,din 3    c4,dip 3    c4,x1 4
-    c4,x2 4     c4,lp 5     c4,ln 5     c4,lpb 6    c4,lnb 6    c4,lpd 7
-    c4,lnd 7    c4,outp 8   c4,outn 8   c4,sp 9     c4,sn 9
+    cA,lpb {0 3}  cA,lnb {0 3}  cA,lp 1      cA,ln 2      cA,lpd 4
+    cA,lnd 4      cA,clk 5      cA,outp 6    cA,outn 7
+    cB,inn 0      cB,inp 1      cB,tail 2    cB,t2 3      cB,t1 4
+    cB,clkb 5     cB,lp 6       cB,ln 6      cB,x1 7      cB,x2 7
+    cB,lpb 8      cB,lnb 8      cB,lpd 9     cB,lnd 9     cB,outp 10
+    cB,outn 10    cB,vdd 11
+    cC,inp 0      cC,inn 1      cC,tail {2 5} cC,din 3    cC,dip 4
+    cD,outp 0     cD,outn 0     cD,lpd 1     cD,lnd 1     cD,lpb 2
+    cD,lnb 2      cD,clkb {3 6} cD,ln 4      cD,lp 5      cD,clk 7
+    cD,tail {8 11} cD,dip 9     cD,din 10
+    cE,vss 0      cE,clkb 1     cE,ltail 2   cE,din 3     cE,dip 3
+    cE,x1 4       cE,x2 4       cE,lp 5      cE,ln 5      cE,lpb 6
+    cE,lnb 6      cE,lpd 7      cE,lnd 7     cE,outp 8    cE,outn 8
+    cE,sp 9       cE,sn 9
 }
 
 proc tracky {channel net} {
     global base track pitch
-    return [expr {$base($channel) + $pitch * $track($channel,$net)}]
+    set ys {}
+    foreach index $track($channel,$net) {
+        lappend ys [expr {$base($channel) + $pitch * $index}]
+    }
+    return [lsort -real $ys]
 }
 
 # every x where a track is contacted, for its extent
@@ -59,51 +86,59 @@ proc touch {channel net x} {
 # Vias sit clear of the PCells' own contacts, which Magic would otherwise
 # merge into stacked contacts with odd cuts.
 
-# source, drain or tap whose Metal1 ends at y, down to its track
+# source, drain or tap whose Metal1 ends at y, down to its tracks
 proc down {x y channel net} {
-    set ty [tracky $channel $net]
+    set ys [tracky $channel $net]
     set yv [expr {$y - 0.3}]
     rect m1   [expr {$x-0.13}] [expr {$yv-0.15}] [expr {$x+0.13}] [expr {$y+0.05}]
-    rect m2   [expr {$x-0.1}]  [expr {$ty-0.15}] [expr {$x+0.1}]  [expr {$yv+0.15}]
+    rect m2   [expr {$x-0.1}]  [expr {[lindex $ys 0]-0.15}] [expr {$x+0.1}] [expr {$yv+0.15}]
     rect via1 [expr {$x-0.1}]  [expr {$yv-0.1}]  [expr {$x+0.1}]  [expr {$yv+0.1}]
-    rect via2 [expr {$x-0.1}]  [expr {$ty-0.1}]  [expr {$x+0.1}]  [expr {$ty+0.1}]
+    foreach ty $ys {
+        rect via2 [expr {$x-0.1}] [expr {$ty-0.1}] [expr {$x+0.1}] [expr {$ty+0.1}]
+    }
     touch $channel $net $x
 }
 
-# gate contact with its lower edge at y up to its track
+# gate contact with its lower edge at y to its tracks, above or below
 proc up {x y channel net} {
-    set ty [tracky $channel $net]
+    set ys [tracky $channel $net]
     rect m1 [expr {$x-0.13}] $y [expr {$x+0.13}] [expr {$y+0.7}]
     foreach layer {m2 m3} {
         rect $layer [expr {$x-0.15}] [expr {$y+0.35}] [expr {$x+0.15}] [expr {$y+0.85}]
     }
-    rect m4 [expr {$x-0.1}] [expr {$y+0.35}] [expr {$x+0.1}] [expr {$ty+0.15}]
+    set low  [expr {min($y+0.35, [lindex $ys 0]-0.15)}]
+    set high [expr {max($y+0.65, [lindex $ys end]+0.15)}]
+    rect m4 [expr {$x-0.1}] $low [expr {$x+0.1}] $high
     foreach via {via1 via2 via3} {
         rect $via [expr {$x-0.1}] [expr {$y+0.4}] [expr {$x+0.1}] [expr {$y+0.6}]
     }
-    rect via3 [expr {$x-0.1}] [expr {$ty-0.1}] [expr {$x+0.1}] [expr {$ty+0.1}]
+    foreach ty $ys {
+        rect via3 [expr {$x-0.1}] [expr {$ty-0.1}] [expr {$x+0.1}] [expr {$ty+0.1}]
+    }
     touch $channel $net $x
 }
 
 # Metal4 line joining one net's tracks in several channels
 proc link {x net channels} {
-    set ys {}
+    set all {}
     foreach channel $channels {
-        set ty [tracky $channel $net]
-        lappend ys $ty
-        rect via3 [expr {$x-0.1}] [expr {$ty-0.1}] [expr {$x+0.1}] [expr {$ty+0.1}]
+        foreach ty [tracky $channel $net] {
+            lappend all $ty
+            rect via3 [expr {$x-0.1}] [expr {$ty-0.1}] [expr {$x+0.1}] [expr {$ty+0.1}]
+        }
         touch $channel $net $x
     }
-    set ys [lsort -real $ys]
-    rect m4 [expr {$x-0.1}] [expr {[lindex $ys 0]-0.15}] [expr {$x+0.1}] [expr {[lindex $ys end]+0.15}]
+    set all [lsort -real $all]
+    rect m4 [expr {$x-0.1}] [expr {[lindex $all 0]-0.15}] [expr {$x+0.1}] [expr {[lindex $all end]+0.15}]
 }
 
 # ---------------------------------------------------------------- devices
 # Terminal positions follow the PCell: source and drain strips at l/2 + 0.19
 # from the centre, strip ends and gate pad from the width.  Below 0.4 um the
 # PCell's own gate pad sits 0.16 um from the strips (M1.b), so those devices
-# get a gate contact drawn here, 0.3 um above the diffusion.
-proc device {name type w l x y flip drain gate source above below {fingers 1}} {
+# get a gate contact drawn here, 0.3 um above the diffusion.  The inner strip
+# faces the centre line.
+proc device {name type w l x y inner gate outer above below {fingers 1}} {
     set narrow [expr {$w < 0.4}]
     set cell [magic::gencell_makecell sg13g2::sg13_lv_$type w $w l $l nf $fingers guard 0 \
         topc [expr {!$narrow}] botc 0 viasrc 0 viadrn 0 viagate 0]
@@ -111,7 +146,7 @@ proc device {name type w l x y flip drain gate source above below {fingers 1}} {
     box values $x $y $x $y
     getcell $cell child 0 0
     identify $name
-    if {$flip} { sideways }
+    if {$x < 0} { sideways }
     if {$narrow} {
         set ys [expr {$y - 0.105}]
         set top [expr {$y + 0.3}]
@@ -124,78 +159,66 @@ proc device {name type w l x y flip drain gate source above below {fingers 1}} {
         set yg [expr {$y + $w/2.0 + 0.02}]
     }
     if {$fingers == 2} {
-        # drains outside, source in the middle, both gate pads joined
+        # inner terminal on both outer strips, outer terminal in the middle
         set pitch2 [expr {$l + 0.38}]
-        down [expr {$x - $pitch2}] $ys $below $drain
-        down $x $ys $below $source
-        down [expr {$x + $pitch2}] $ys $below $drain
+        down [expr {$x - $pitch2}] $ys $below $inner
+        down $x $ys $below $outer
+        down [expr {$x + $pitch2}] $ys $below $inner
         rect m1 [expr {$x-$pitch2/2.0-0.13}] $yg [expr {$x+$pitch2/2.0+0.13}] [expr {$yg+0.21}]
     } else {
-        set offset [expr {$l/2.0 + 0.19}]
-        if {$flip} { set offset [expr {-$offset}] }
-        down [expr {$x - $offset}] $ys $below $drain
-        down [expr {$x + $offset}] $ys $below $source
+        set offset [expr {$x < 0 ? -($l/2.0 + 0.19) : $l/2.0 + 0.19}]
+        down [expr {$x - $offset}] $ys $below $inner
+        down [expr {$x + $offset}] $ys $below $outer
     }
     up $x $yg $above $gate
 }
 
-# ---------------------------------------------------------------- PMOS row
-# Latch, buffers and SR latch are mirrored about x = 16, as are the NMOS row
-# and the input pair, so that lp, ln, din and dip see equal wiring.
-set y 59.6
-foreach {name w l x flip drain gate source} {
-    MH1  1   0.13  1  0 t2   lpb  t1
-    MSR2 0.5 0.13  3  0 outp outn vdd
-    MSR1 0.5 0.13  5  0 outp lpd  vdd
-    MB3  0.5 0.13  7  0 lpd  lpb  vdd
-    MB1  0.3 0.13  9  0 lpb  lp   vdd
-    MS3  0.5 0.13 11  0 x1   clk  vdd
-    MS1  0.5 0.13 13  0 lp   clk  vdd
-    MP1  1   0.3  15  0 lp   ln   vdd
-    MP2  1   0.3  17  1 ln   lp   vdd
-    MS2  0.5 0.13 19  1 ln   clk  vdd
-    MS4  0.5 0.13 21  1 x2   clk  vdd
-    MB5  0.3 0.13 23  1 lnb  ln   vdd
-    MB7  0.5 0.13 25  1 lnd  lnb  vdd
-    MSR5 0.5 0.13 27  1 outn lnd  vdd
-    MSR6 0.5 0.13 29  1 outn outp vdd
-    MH2  1   0.13 31  1 tail lnb  t2
-    MT   1   2    34.5 0 t1  clkb vdd
-    MC1  1   0.13 38  0 clkb clk  vdd
-} {
-    device $name pmos $w $l $x $y $flip $drain $gate $source c0 c1
+# a device right of the centre and its mirror image on the left
+proc pair {right left type w l x y inner gate outer above below} {
+    device $right $type $w $l $x $y $inner $gate $outer $above $below
+    device $left $type $w $l -$x $y [mirror $inner] [mirror $gate] [mirror $outer] $above $below
 }
+
+# ---------------------------------------------------------------- PMOS row
+# tail switch MT in the centre, its cut-off pair MH1 and MH2 beside it
+foreach {right left w l x inner gate outer} {
+    MP1  MP2  1   0.3  4.1  lp   ln   vdd
+    MS1  MS2  0.5 0.13 5.6  lp   clk  vdd
+    MS3  MS4  0.5 0.13 7.1  x1   clk  vdd
+    MB1  MB5  0.3 0.13 8.6  lpb  lp   vdd
+    MB3  MB7  0.5 0.13 10.1 lpd  lpb  vdd
+    MSR1 MSR5 0.5 0.13 11.6 outp lpd  vdd
+    MSR2 MSR6 0.5 0.13 13.1 outp outn vdd
+} {
+    pair $right $left pmos $w $l $x $yP $inner $gate $outer cA cB
+}
+device MH1 pmos 1 0.13  2.6 $yP t1 lpb t2   cA cB
+device MH2 pmos 1 0.13 -2.6 $yP t2 lnb tail cA cB
+device MC1 pmos 1 0.13 14.6 $yP clkb clk vdd cA cB
+# MT's gate goes down to clkb in the channel below
+device MT  pmos 1 2 0 $yP vdd clkb t1 cB cB
 
 # ---------------------------------------------------------------- NMOS row
-set y 15.6
-foreach {name w l x flip drain gate source} {
-    MSR4 0.5  0.13  2  0 sp    outn vss
-    MSR3 0.5  0.13  4  0 outp  lpd  sp
-    MB4  0.3  0.13  6  0 lpd   lpb  vss
-    MB2  0.15 0.13  8  0 lpb   lp   vss
-    MR2  0.3  0.13 10  0 dip   clkb vss
-    MI1  2    0.5  12  0 x1    dip  ltail
-    MN1  1    0.3  14  0 lp    ln   x1
-    MT2  1    0.13 16  0 ltail clk  vss
-    MN2  1    0.3  18  1 ln    lp   x2
-    MI2  2    0.5  20  1 x2    din  ltail
-    MR1  0.3  0.13 22  1 din   clkb vss
-    MB6  0.15 0.13 24  1 lnb   ln   vss
-    MB8  0.3  0.13 26  1 lnd   lnb  vss
-    MSR7 0.5  0.13 28  1 outn  lnd  sn
-    MSR8 0.5  0.13 30  1 sn    outp vss
-    MC2  0.5  0.13 32  0 clkb  clk  vss
+foreach {right left w l x inner gate outer} {
+    MN1  MN2  1    0.3  1.8  lp   ln   x1
+    MI1  MI2  2    0.5  3.5  x1   dip  ltail
+    MR2  MR1  0.3  0.13 5.2  dip  clkb vss
+    MB2  MB6  0.15 0.13 6.7  lpb  lp   vss
+    MB4  MB8  0.3  0.13 8.2  lpd  lpb  vss
+    MSR3 MSR7 0.5  0.13 9.7  outp lpd  sp
+    MSR4 MSR8 0.5  0.13 11.2 sp   outn vss
 } {
-    # MT2 (2 um) is drawn as two 1 um fingers around one source, so that
-    # ltail meets the latch halves alike
-    set fingers [expr {$name eq "MT2" ? 2 : 1}]
-    device $name nmos $w $l $x $y $flip $drain $gate $source c3 c4 $fingers
+    pair $right $left nmos $w $l $x $yN $inner $gate $outer cD cE
 }
+# MT2 (2 um) as two 1 um fingers around one source, so that ltail meets the
+# latch halves alike
+device MT2 nmos 1   0.13 0    $yN ltail clk vss cD cE 2
+device MC2 nmos 0.5 0.13 13.0 $yN clkb  clk vss cD cE
 
 # ---------------------------------------------------------------- input pair
-# M1 (A) and M2 (B) as four 2-finger units each, cross-coupled over two rows
-# with a dummy at each end: D A B B A D over D B A A B D.  Each unit's drains
-# sit outside, its source in the middle.
+# M1 (A) and M2 (B) as four 2-finger units each over two rows, with a dummy
+# at each end: D A B A B D over D B A B A D.  The pattern is common-centroid,
+# and the mirror image of each unit is a unit of the other side.
 proc unit {name x y net drain gate above below} {
     set cell [magic::gencell_makecell sg13g2::sg13_lv_pmos w 3 l 1 nf 2 guard 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0]
@@ -203,6 +226,7 @@ proc unit {name x y net drain gate above below} {
     box values $x $y $x $y
     getcell $cell child 0 0
     identify $name
+    if {$x < 0} { sideways }
     if {$net eq "dummy"} {
         # all terminals to the n-tap strip below
         rect m1 [expr {$x-1.53}] [expr {$y-2.45}] [expr {$x+1.53}] [expr {$y+1.73}]
@@ -216,14 +240,13 @@ proc unit {name x y net drain gate above below} {
     up $x [expr {$y + 1.52}] $above $gate
 }
 
-foreach {row y above below pattern} {
-    a 41.7 c1 c2 {dummy A B B A dummy}
-    b 31.6 c2 c3 {dummy B A A B dummy}
-} {
+foreach {row y above below pattern} [list \
+    a $yA cB cC {dummy A B A B dummy} \
+    b $yB cC cD {dummy B A B A dummy} \
+] {
     for {set k 0} {$k < 6} {incr k} {
-        set x [expr {16.0 + ($k - 2.5) * 3.8}]
-        set side [lindex $pattern $k]
-        switch $side {
+        set x [expr {($k - 2.5) * 3.4}]
+        switch [lindex $pattern $k] {
             A     { unit M1_$row$k $x $y A din inp $above $below }
             B     { unit M2_$row$k $x $y B dip inn $above $below }
             dummy { unit MD_$row$k $x $y dummy - - $above $below }
@@ -233,113 +256,157 @@ foreach {row y above below pattern} {
 
 # ---------------------------------------------------------------- taps and well
 proc ntap {x1 x2 y} {
-    rect nsd [expr {$x1}] [expr {$y-0.2}] [expr {$x2}] [expr {$y+0.2}]
+    rect nsd $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
     rect nsc [expr {$x1+0.1}] [expr {$y-0.1}] [expr {$x2-0.1}] [expr {$y+0.1}]
 }
 proc ptap {x1 x2 y} {
-    rect psd [expr {$x1}] [expr {$y-0.2}] [expr {$x2}] [expr {$y+0.2}]
+    rect psd $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
     rect psc [expr {$x1+0.1}] [expr {$y-0.1}] [expr {$x2-0.1}] [expr {$y+0.1}]
 }
 
-ntap -1.5 41.8 58.3
-down -1.2 58.2 c1 vdd
-down 41.5 58.2 c1 vdd
-ntap 3.8 28.2 39.4
-down 4.1 39.3 c2 vdd
-down 27.9 39.3 c2 vdd
-ntap 3.8 28.2 29.3
-down 4.1 29.2 c3 vdd
-down 27.9 29.2 c3 vdd
-ptap -1.5 41.8 13.8
-down -1.2 13.7 c4 vss
-down 41.5 13.7 c4 vss
+# n-tap strips under the PMOS row and each pair row, joined by Metal1 straps
+# at both edges that also carry vdd to the top edge
+foreach y [list [expr {$yP - 1.3}] [expr {$yA - 2.3}] [expr {$yB - 2.3}]] {
+    ntap -15.0 15.0 $y
+    rect m1 -15.95 [expr {$y-0.1}] -14.9 [expr {$y+0.1}]
+    rect m1 14.9 [expr {$y-0.1}] 15.95 [expr {$y+0.1}]
+}
+foreach side {-1 1} {
+    rect m1 [expr {min(15.65*$side, 15.95*$side)}] [expr {$yB - 2.4}] \
+        [expr {max(15.65*$side, 15.95*$side)}] $top
+    down [expr {15.8*$side}] [expr {$yP - 1.2}] cB vdd
+}
+rect nwell -15.4 [expr {$yB - 2.9}] 15.4 [expr {$yP + 1.0}]
 
-rect nwell -2.3 28.7 42.6 61.2
+ptap -14.2 14.2 [expr {$yN - 1.9}]
+down -13.9 [expr {$yN - 2.0}] cE vss
+down  13.9 [expr {$yN - 2.0}] cE vss
 
-# ---------------------------------------------------------------- preamplifier loads
-# CD2 (dip) and CD1 (din) sit below the NMOS channel, mirrored about x = 16.
-# Each top plate reaches the Metal4 line of its net through an island on
-# Metal5, and each bottom plate reaches vss through a tab.
-proc load_cap {name xc side} {
-    set yc -5.0
+# ---------------------------------------------------------------- load capacitors
+# CD1 (din) and CD2 (dip) sit over the channel between the pair rows.  The
+# Metal5 plate reaches its net's link through a tab below, and the TopMetal1
+# plate (vss) reaches a Metal5 island outside and a vss line down to the
+# bottom channel.
+proc load_cap {name side} {
+    global yB
+    set xc [expr {4.6 * $side}]
+    set yc 22.5
     set cell [magic::gencell_makecell sg13g2::cap_cmim w 5.7 l 5.7]
     load sar_comparator
     box values $xc $yc $xc $yc
     getcell $cell child 0 0
     identify $name
+    if {$side < 0} { sideways }
     foreach {layer a b y1 y2} {
-        m6   2.0  6.6  -0.9  0.9   m5   4.5  6.4  -0.45 0.45
-        via5 4.69 5.31 -0.31 0.31  m4   5.3  5.7  -0.2  0.2
-        via4 5.4  5.6  -0.1  0.1
-        m5  -2.5 -1.5   3.0  5.3   m4  -2.2 -1.8   4.8  5.2
-        via4 -2.1 -1.9  4.9  5.1   via3 -2.1 -1.9  4.9  5.1
+        m5   -0.9  -0.4  -4.25 -3.4
+        via4 -0.75 -0.55 -4.1  -3.9
+        m6    1.9   6.1  -0.9   0.9
+        m5    3.95  5.85 -0.95  0.95
+        via5  4.59  5.21 -0.31  0.31
+        via4  5.45  5.65 -0.1   0.1
     } {
         set x1 [expr {$xc + $side*$a}]
         set x2 [expr {$xc + $side*$b}]
         rect $layer [expr {min($x1,$x2)}] [expr {$yc+$y1}] [expr {max($x1,$x2)}] [expr {$yc+$y2}]
     }
-    touch c4 vss [expr {$xc - $side*2.0}]
+    set x [expr {$xc + $side*5.55}]
+    rect m4 [expr {$x-0.1}] -0.15 [expr {$x+0.1}] [expr {$yc+0.15}]
+    rect via3 [expr {$x-0.1}] -0.1 [expr {$x+0.1}] 0.1
+    touch cE vss $x
 }
-load_cap CD2 6.5 1
-load_cap CD1 25.5 -1
+load_cap CD1 -1
+load_cap CD2 1
 
 # ---------------------------------------------------------------- links
-# The two sides of the input pair, the latch, its buffers and the SR latch are
-# joined across the rows on Metal4 at places mirrored about x = 16.  Common
-# nets take the left margin, 1.4 um apart.
+# Partner links are drawn right of the centre and mirrored.
 foreach {x net channels} {
-    20.0 din  {c2 c3 c4}      12.0 dip  {c2 c3 c4}
-    13.0 x1   {c1 c4}         19.0 x2   {c1 c4}
-    15.5 lp   {c0 c1 c3 c4}   16.5 ln   {c0 c1 c3 c4}
-    7.5  lpb  {c0 c1 c3 c4}   24.5 lnb  {c0 c1 c3 c4}
-    6.5  lpd  {c0 c1 c3 c4}   25.5 lnd  {c0 c1 c3 c4}
-    5.5  outp {c0 c1 c3 c4}   26.5 outn {c0 c1 c3 c4}
+    0.9   lp   {cA cB cD cE}
+    2.6   x1   {cB cE}
+    3.95  dip  {cC cD cE}
+    7.6   lpb  {cA cB cD cE}
+    9.2   lpd  {cA cB cD cE}
+    10.6  outp {cA cB cE}
+    -12.35 outp {cA cD}
+    11.5  inn  {cB cC}
+    4.5   clkb {cB cD cE}
+    6.15  tail {cB cC cD}
+    13.85 clk  {cA cD}
 } {
     link $x $net $channels
-}
-rect m4 19.9 -5.2 20.1 [tracky c4 din]
-rect m4 11.9 -5.2 12.1 [tracky c4 dip]
-
-set x -3.0
-foreach {net channels} {
-    clk  {c0 c3}          clkb {c0 c1 c3 c4}    tail {c1 c2 c3}
-    inp  {c1 c2}          inn  {c1 c2}          vdd  {c1 c2 c3}
-    vss  {c2 c3 c4}
-} {
-    link $x $net $channels
-    set x [expr {$x - 2 * $pitch + 0.2}]
+    link [expr {-$x}] [mirror $net] $channels
 }
 
-# vss in the two channels of the input pair only shields din and dip
-touch c2 vss 24.0
-touch c3 vss 24.0
+# inp and inn leave the cell at its left and right edges
+foreach channel {cB cC} {
+    touch $channel inp -$edge
+    touch $channel inn $edge
+}
 
 # ---------------------------------------------------------------- tracks
 foreach key [array names reach] {
     lassign [split $key ,] channel net
     set xs [lsort -real $reach($key)]
-    set ty [tracky $channel $net]
-    rect m3 [expr {[lindex $xs 0]-0.15}] [expr {$ty-0.15}] [expr {[lindex $xs end]+0.15}] [expr {$ty+0.15}]
+    set x1 [lindex $xs 0]
+    set x2 [lindex $xs end]
+    if {$net in $common} {
+        set x2 [expr {max(abs($x1), abs($x2))}]
+        set x1 [expr {-$x2}]
+    }
+    foreach ty [tracky $channel $net] {
+        rect m3 [expr {$x1-0.15}] [expr {$ty-0.15}] [expr {$x2+0.15}] [expr {$ty+0.15}]
+    }
+}
+
+# ---------------------------------------------------------------- ports
+# clk, outp and outn rise on Metal4 to the top edge, vdd leaves on the left
+# strap at the top, vss on its track along the bottom edge
+proc stub {x channel net} {
+    global top
+    set ty [lindex [tracky $channel $net] end]
+    rect m4 [expr {$x-0.1}] [expr {$ty-0.15}] [expr {$x+0.1}] $top
+    rect via3 [expr {$x-0.1}] [expr {$ty-0.1}] [expr {$x+0.1}] [expr {$ty+0.1}]
+    box values [expr {$x-0.1}] [expr {$top-0.2}] [expr {$x+0.1}] $top
+    label $net c metal4
+    port make
+}
+stub 0 cA clk
+stub -12.35 cA outp
+stub 12.35 cA outn
+
+box values -15.95 [expr {$top-0.2}] -15.65 $top
+label vdd c metal1
+port make
+box values -13.75 -0.15 -13.45 0.15
+label vss c metal3
+port make
+
+# inp and inn each own one track in cB and one in cC, in swapped order, so
+# each port is a Metal4 bar over all four tracks, contacted on its own two:
+# the two bars are exact mirror images and the core meets them at one height
+set bar_low  [expr {[tracky cC inp] - 0.15}]
+set bar_high [expr {[tracky cB inp] + 0.15}]
+foreach {net x} [list inp -$edge inn $edge] {
+    rect m4 [expr {$x-0.1}] $bar_low [expr {$x+0.1}] $bar_high
+    foreach channel {cB cC} {
+        set ty [tracky $channel $net]
+        rect via3 [expr {$x-0.1}] [expr {$ty-0.1}] [expr {$x+0.1}] [expr {$ty+0.1}]
+    }
+    set yc [expr {($bar_low + $bar_high) / 2.0}]
+    box values [expr {$x-0.1}] [expr {$yc-0.1}] [expr {$x+0.1}] [expr {$yc+0.1}]
+    label $net c metal4
+    port make
 }
 
 # ---------------------------------------------------------------- labels
-# ports, then the inner nets that the testbenches probe
-proc name_track {channel net port} {
-    global reach
-    set x [expr {[lindex [lsort -real $reach($channel,$net)] 0] - 0.13}]
-    set ty [tracky $channel $net]
+# inner nets that the testbenches probe
+foreach {channel net} {
+    cC din cC dip cB tail cB t1 cB t2 cB clkb cB x1 cB x2 cB lp cB ln
+    cB lpb cB lnb cB lpd cB lnd cE ltail cE sp cE sn
+} {
+    set x [lindex [lsort -real $reach($channel,$net)] 0]
+    set ty [lindex [tracky $channel $net] 0]
     box values $x $ty $x $ty
     label $net c metal3
-    if {$port} { port make }
-}
-foreach {channel net} {c2 inp c2 inn c0 clk c0 outp c0 outn c2 vdd c4 vss} {
-    name_track $channel $net 1
-}
-foreach {channel net} {
-    c2 din c2 dip c2 tail c1 t1 c1 t2 c1 clkb c1 x1 c1 x2 c1 lp c1 ln
-    c1 lpb c1 lnb c1 lpd c1 lnd c4 ltail c4 sp c4 sn
-} {
-    name_track $channel $net 0
 }
 
 select top cell

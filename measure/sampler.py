@@ -41,6 +41,10 @@ CONDUCTING = 0.4
 VREF_ABSENT = 0.05
 SUPPLY_UP = 0.95
 
+# the boost is read this long before the sampling edge, with tracking settled
+BOOST_READ = 30e-9
+BOOST_STEP_MIN = 0.5
+
 
 # ---------------------------------------------------------------- input
 def read_table(path) -> dict[str, np.ndarray]:
@@ -185,6 +189,50 @@ def segment_edges(edges: np.ndarray) -> dict[str, np.ndarray]:
         out[name] = edges[start:start + count]
         start += count
     return out
+
+
+# ---------------------------------------------------------------- boost ratio
+def boost_ratio(first, second) -> float:
+    """Bootstrap capacitor over its load, from two tracked DC inputs.
+
+    Each argument is (Vgs, input, boost node before tracking).  With C on
+    the capacitor and Cp on the boosted nodes, Vgs = a * precharge - b * vin
+    with b = Cp / (C + Cp), so C / Cp = 1 / b - 1 and a capacitor 13 times
+    its load loses 1/14 of an input step.  Both conversions are solved
+    together, because vref, and with it the precharge, may still be
+    settling between them.
+    """
+    levels = np.array([first, second], dtype=float)
+    if levels.shape != (2, 3) or not np.all(np.isfinite(levels)):
+        raise ValueError("boost ratio: a level is missing or not a number")
+    vgs, vin, precharge = levels.T
+    if abs(vin[1] - vin[0]) < BOOST_STEP_MIN:
+        raise ValueError(f"boost ratio: the inputs are only {abs(vin[1] - vin[0]):.3f} V apart")
+    if np.any(precharge < BOOST_STEP_MIN):
+        raise ValueError("boost ratio: the capacitor was not charged before tracking")
+    _, load = np.linalg.solve(np.column_stack([precharge, -vin]), vgs)
+    if not 0 < load < 1:
+        raise ValueError(f"boost ratio: Vgs moves by {-load:.4f} V per volt of input")
+    return 1 / load - 1
+
+
+def boost_ratios(table, edges) -> dict[str, float]:
+    """Boost ratio of each side from two conversions of opposite DC inputs."""
+    if len(edges) != 2:
+        raise ValueError(f"boost ratio: {len(edges)} conversions, expected 2")
+    time = table["time"]
+    ratios = {}
+    for side in SIDES:
+        node = side_node(table, side)
+        levels = []
+        for edge in edges:
+            read = edge - BOOST_READ
+            before = edge - TRACKING - BOOST_READ
+            source = np.interp(read, time, table[node("vs")])
+            levels.append((np.interp(read, time, table[node("gate")]) - source, source,
+                           np.interp(before, time, table[node("boost")])))
+        ratios[side] = boost_ratio(*levels)
+    return ratios
 
 
 # ---------------------------------------------------------------- distortion
@@ -334,6 +382,11 @@ def figures(folder: Path) -> list[str]:
     edges = segment_edges(falling_edges(time, table["clock"], vdd / 2))
     common, lines = common_figures(table, devices, vdd, vref)
 
+    # the second DC conversion and the full-scale hold, both long after vref
+    # has settled from its late start
+    ratios = boost_ratios(table, [edges["dc"][1], edges["hold"][0]])
+    lines += [f"* boost ratio, side {side}: {ratio:.2f}" for side, ratio in ratios.items()]
+
     for side in SIDES:
         step = edges["step_50ohm"][0]
         step_rows = stress(table, devices, side_node(table, side), (step - 2.2e-6, step - 5e-9))
@@ -357,7 +410,8 @@ def figures(folder: Path) -> list[str]:
     from_vdda = -np.trapezoid(table["vdda_supply"][window], time[window]) / span
     lines.append(f"power_uw = {(from_vref * vref + from_vdda * vdd) * 1e6:.4f}")
 
-    return ([f"thd_dbc = {thd:.2f}", common[0], f"droop_lsb = {droop_lsb:.3f}"] + common[1:]
+    return ([f"thd_dbc = {thd:.2f}", common[0], f"droop_lsb = {droop_lsb:.3f}",
+             f"boost_ratio = {min(ratios.values()):.3f}"] + common[1:]
             + [f"track_delay_ns = {delay * 1e9:.2f}"] + lines)
 
 

@@ -315,3 +315,79 @@ def test_main_rejects_unknown_bench_and_missing_run(monkeypatch, tmp_path):
         sampler.main(["sine"])
     with pytest.raises(FileNotFoundError):
         sampler.main(["edge"])
+
+
+# ---------------------------------------------------------------- boost ratio
+def boosted(ratio, vin, precharge=1.0, share=0.95):
+    """Vgs of a bootstrapped switch whose capacitor is ratio times its load."""
+    return share * precharge - vin / (ratio + 1)
+
+
+def level(ratio, vin, precharge=1.0):
+    return (boosted(ratio, vin, precharge), vin, precharge)
+
+
+@pytest.mark.parametrize("ratio", [6.0, 13.0, 27.0])
+def test_boost_ratio_known_answer(ratio):
+    found = sampler.boost_ratio(level(ratio, 0.0), level(ratio, 1.0))
+    assert found == pytest.approx(ratio, rel=1e-9)
+
+
+def test_boost_ratio_either_order():
+    forward = sampler.boost_ratio(level(13, 0.02), level(13, 0.98))
+    backward = sampler.boost_ratio(level(13, 0.98), level(13, 0.02))
+    assert forward == pytest.approx(13) and backward == pytest.approx(13)
+
+
+def test_boost_ratio_corrects_a_settling_precharge():
+    # 36 mV less charge before the 1.0 V conversion would read 8.5 as a bare fall
+    for low, high in ((0.964, 1.0), (1.0, 0.964)):
+        assert sampler.boost_ratio(level(13, 0.0, low), level(13, 1.0, high)) == pytest.approx(13)
+    bare = 1 / (boosted(13, 0.0, 1.0) - boosted(13, 1.0, 0.964)) - 1
+    assert bare < 9
+
+
+def test_boost_ratio_refuses_bad_levels():
+    with pytest.raises(ValueError):
+        sampler.boost_ratio((0.93, 0.0, 1.0), (0.95, 1.0, 1.0))
+    with pytest.raises(ValueError):
+        sampler.boost_ratio(level(13, 0.4), level(13, 0.6))
+    with pytest.raises(ValueError):
+        sampler.boost_ratio((np.nan, 0.0, 1.0), level(13, 1.0))
+    with pytest.raises(ValueError):
+        sampler.boost_ratio(level(13, 0.0, 0.0), level(13, 1.0, 0.0))
+    with pytest.raises(ValueError):
+        sampler.boost_ratio((0.9, 0.0), level(13, 1.0))
+
+
+EDGES = [13.125e-6, 23.125e-6]
+
+
+def boost_table(ratio_p, ratio_n, precharges=(0.964, 1.0)):
+    time = np.linspace(0, 30e-6, 3001)
+    table = {"time": time}
+    second = time >= EDGES[0] + 1e-6
+    precharge = np.where(second, precharges[1], precharges[0])
+    for side, ratio, first in (("p", ratio_p, 1.0), ("n", ratio_n, 0.0)):
+        vin = np.where(second, 1.0 - first, first)
+        table[f"vs_{side}"] = vin
+        table[f"gate_{side}"] = vin + boosted(ratio, vin, precharge)
+        tracking = ((time > EDGES[0] - 3.125e-6) & (time <= EDGES[0])) | (time > EDGES[1] - 3.125e-6)
+        table[f"boost_{side}"] = np.where(tracking, table[f"gate_{side}"], precharge)
+    return table
+
+
+def test_boost_ratios_read_each_side_in_both_orders():
+    ratios = sampler.boost_ratios(boost_table(14.0, 9.5), EDGES)
+    assert ratios["p"] == pytest.approx(14.0, rel=1e-6) and ratios["n"] == pytest.approx(9.5, rel=1e-6)
+    ratios = sampler.boost_ratios(boost_table(9.5, 14.0, (1.0, 0.97)), EDGES)
+    assert ratios["p"] == pytest.approx(9.5, rel=1e-6) and ratios["n"] == pytest.approx(14.0, rel=1e-6)
+
+
+def test_boost_ratios_need_both_conversions_and_columns():
+    table = boost_table(14.0, 14.0)
+    with pytest.raises(ValueError):
+        sampler.boost_ratios(table, EDGES[:1])
+    del table["boost_n"]
+    with pytest.raises(ValueError):
+        sampler.boost_ratios(table, EDGES)
