@@ -118,10 +118,62 @@ Every block met its row at every crossing, so no crossing was added as a
 row. The sampler's distortion was not run at the crossings, because its
 bench is the 730 us sampler run, which is not a short bench.
 
+2.1 Redrawn comparator and sampler
+----------------------------------
+
+The comparator's and the sampler's short benches were run again at every
+crossing once both cells had been redrawn for the core, on the code of
+900588f with only documents changed (``python3 scripts/crossings.py --only
+'*/comp_speed' --only '*/comp_noise' --only '*/sampler_edge'``, 2026-12-25,
+two runs at a time on 8 cores, about 22 minutes). The sampler's short bench
+now carries the boost n-well. The driver, which did not change, was not run
+again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - comp_resolve (ns, at most 150)
+     - comp_noise (uV rms, at most 450)
+     - sampler stress (V, at most 1.32)
+   * - ss_hot
+     - 26.44
+     - 186.14
+     - 1.1280
+   * - ff_hot_low
+     - 14.94
+     - 217.00
+     - 1.1794
+   * - ss_cold_bcs
+     - 27.89
+     - 129.94
+     - 1.1564
+   * - ff_cold_wcs
+     - 9.50
+     - 148.42
+     - 1.1133
+   * - ss_cold_high
+     - not run
+     - not run
+     - 1.1644
+   * - sf_typ
+     - 14.54
+     - 168.28
+     - not run
+   * - fs_typ
+     - 15.31
+     - 177.46
+     - not run
+
+Every run met its row. The sampler's stress is higher than with the first
+drawing (1.18 V against 1.07 V at ff_hot_low) but keeps 0.14 V of margin.
+
 3 Whole converter
 =================
 
-The sixteen-input test ran at ss_cold three more times: with the clock high
+The runs of this section were made on the first drawing of the comparator
+and the sampler and were not repeated on the redrawn cells. The
+sixteen-input test ran at ss_cold three more times: with the clock high
 for 40% and for 60% of each cycle, and with one unit capacitor removed from
 the 256-unit group of the p array (``python3 -m benches.dc --corner ss_cold
 --duty 0.4``, ``--duty 0.6`` and ``--missing-unit``).

@@ -171,8 +171,8 @@ shows. Decision k sets data[10-k] and is taken at a common mode of about
 The held value is the input as it was a short time before sample falls,
 the aperture delay, because the source and the input rppd charge the array
 through the switch. The sampler bench measures it from the phase of the held
-sine against its source: 78.2 ns at tt, 93.1 ns at ss_cold and 65.0 ns at
-ff_hot with a 1 kohm source (CI run of c333867, section 5). The model takes
+sine against its source: 77.6 ns at tt, 91.9 ns at ss_cold and 64.7 ns at
+ff_hot with a 1 kohm source (CI run of 900588f, section 5). The model takes
 the same delay from its own sampler run at each corner.
 
 While rst_n is low, sample, comp_clk, dp, dn and done are low, so the
@@ -180,14 +180,15 @@ bootstrap capacitors charge. The first conversion after release starts at
 cycle 0 and is valid. A reset in mid-conversion abandons that conversion,
 and the next one is valid. The shortest reset after power-up, 4 cycles, was
 run at ss_cold outside CI (``make short-reset`` on the tree of c333867,
-2026-12-25): the first conversion lay 0.214 LSB from the fitted line, as
-after the 8 cycles that the dc bench holds.
+with the first drawing of the comparator and the sampler, 2026-12-25): the
+first conversion lay 0.214 LSB from the fitted line, as after the 8 cycles
+that the dc bench holds. It was not run again on the redrawn cells.
 
 5 Performance
 =============
 
 The table below holds every row of the specification. All figures come from
-the CI run of commit c333867 (``.ci/run`` on a clean clone pinned to two cores, 2026-12-25, 14:46 to 15:26 UTC, 2425 s), whose ``signoff run`` ended SIGNOFF PASS for ``signoff/devmono.toml``, ``signoff/sar_comparator.toml`` and ``signoff/sar_sampler.toml``. "Extracted" means that the comparator and the sampler were
+the CI run of commit 900588f (``.ci/run`` on a clean clone pinned to two cores, 2026-12-25, 22:19 to 23:09 UTC, 2986 s), whose ``signoff run`` ended SIGNOFF PASS for ``signoff/devmono.toml``, ``signoff/sar_comparator.toml`` and ``signoff/sar_sampler.toml``. "Extracted" means that the comparator and the sampler were
 simulated as Magic extracted them from their layouts (capacitance only),
 with the arrays and drivers from their schematics. "Model" means the
 real-number SystemVerilog model, fitted at the same corner from block runs
@@ -207,43 +208,43 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - From
    * - main_tt, main_corners: code error from the fitted line, sixteen DC inputs (LSB)
      - at most 1
+     - 0.44
      - 0.41
-     - 0.496
-     - 0.451
+     - 0.497
      - extracted
    * - comp_noise: comparator noise, preamplifier estimate, worst common mode (uV rms)
      - at most 450
-     - 164.07
-     - 118.89
-     - 205.98
+     - 172.96
+     - 123.97
+     - 216.45
      - extracted
    * - comp_offset_shift: offset change over common mode 0 to 0.5 V, 30 samples (mV)
      - at most 1
-     - 0.215
+     - 0.156
      - 
      - 
      - extracted
    * - comp_resolve: clock edge to decision for 0.5 mV, worst common mode (ns)
      - at most 150
-     - 15.32
-     - 30.09
-     - 10.32
+     - 14.95
+     - 30.00
+     - 10.07
      - extracted
    * - sampler_thd: THD at -1 dBFS near Nyquist, loaded by the array (dBc)
      - at most -66
-     - -82.11
-     - -79.37
-     - -82.12
+     - -78.38
+     - -77.75
+     - -76.75
      - extracted
    * - sampler_stress: largest terminal-pair voltage of any sampler device (V)
      - at most 1.32
-     - 1.0521
-     - 1.0683
-     - 1.0463
+     - 1.1119
+     - 1.1658
+     - 1.0800
      - extracted
    * - power_analog: vdda and vref power of the core (uW)
      - at most 10
-     - 0.908
+     - 0.855
      - 
      - 
      - extracted
@@ -255,26 +256,26 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - routed layout
    * - power_uw goal: power_analog plus power_logic (uW)
      - at most 10
-     - 5.73
+     - 5.68
      - 
      - 
      - extracted, routed layout
    * - sndr: SNDR at -1 dBFS near Nyquist (dB)
      - at least 57
-     - 60.74
-     - 60.80
-     - 60.47
+     - 60.67
+     - 60.73
+     - 60.36
      - model
    * - sndr_stretch: the same, stretch row (dB)
      - at least 59
-     - 60.74
-     - 60.80
-     - 60.47
+     - 60.67
+     - 60.73
+     - 60.36
      - model
    * - model_agreement: largest model against transistor code difference, sixteen inputs (LSB)
      - at most 1
-     - 0
      - 1
+     - 0
      - 1
      - model, extracted
    * - dnl_stretch: largest DNL under capacitor mismatch, worst of 30 samples (LSB)
@@ -314,7 +315,7 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - 
      - routed layout
 
-Three rows of the project's own are judged in the same run beside the
+The rows of the project's own below are judged in the same run beside the
 specification's.
 
 .. list-table::
@@ -329,21 +330,27 @@ specification's.
      - From
    * - model_gain_diff: model's fitted gain against the transistors' (%)
      - at most 0.2
-     - 0.0048
-     - 0.0162
-     - 0.0510
+     - 0.0613
+     - 0.0353
+     - 0.0321
      - model, extracted
    * - model_offset_diff: model's fitted offset against the transistors' (LSB)
      - at most 0.25
-     - 0.0744
-     - 0.0660
-     - 0.0830
+     - 0.0043
+     - 0.0717
+     - 0.0159
      - model, extracted
    * - core_weight_error: largest unit-group step on sar_core against its binary share (LSB)
      - at most 0.25
-     - 0.0565
-     - 0.0572
-     - 0.0636
+     - 0.0336
+     - 0.0351
+     - 0.0364
+     - extracted
+   * - boost_ratio: bootstrap capacitor over its load on the boosted nodes, boost n-well included
+     - at least 13
+     - 38.94
+     - 44.58
+     - 20.79
      - extracted
    * - driver_settle: MSB group settled to 0.5 LSB (ns)
      - at most 150
@@ -362,65 +369,65 @@ The figures below were printed by the same run beside the rows.
      - ss_cold
      - ff_hot
    * - Model SFDR (dB)
-     - 79.57
-     - 75.11
-     - 77.67
-   * - Model ENOB (bits)
-     - 9.797
-     - 9.808
-     - 9.753
-   * - Model THD (dB)
-     - -78.68
-     - -74.90
-     - -76.71
-   * - Sampler THD in the model's short sine run (dBc)
-     - -82.21
-     - -79.16
-     - -82.25
-   * - Aperture delay, sampler bench (ns)
-     - 78.15
-     - 93.08
-     - 65.02
-   * - Aperture delay, the model's own sampler run (ns)
      - 76.56
-     - 91.12
-     - 63.74
+     - 76.65
+     - 76.17
+   * - Model ENOB (bits)
+     - 9.785
+     - 9.795
+     - 9.735
+   * - Model THD (dB)
+     - -76.21
+     - -76.20
+     - -75.40
+   * - Sampler THD in the model's short sine run (dBc)
+     - -78.56
+     - -76.79
+     - -76.55
+   * - Aperture delay, sampler bench (ns)
+     - 77.60
+     - 91.91
+     - 64.69
+   * - Aperture delay, the model's own sampler run (ns)
+     - 75.89
+     - 89.86
+     - 63.32
    * - Gain error, transistors (%)
+     - 2.240
      - 2.214
-     - 2.118
-     - 2.277
+     - 2.382
    * - Gain error, the model's line on the same inputs (%)
-     - 2.219
-     - 2.101
-     - 2.328
+     - 2.302
+     - 2.179
+     - 2.414
    * - Offset, transistors (LSB)
+     - -0.023
      - -0.084
-     - -0.206
-     - -0.087
+     - 0.034
    * - Offset, the model's line on the same inputs (LSB)
-     - -0.159
-     - -0.140
-     - -0.170
+     - -0.027
+     - -0.013
+     - 0.018
    * - First conversion after reset, error (LSB)
+     - 0.200
      - 0.089
-     - 0.214
-     - 0.205
+     - 0.477
    * - Sampler droop over the hold, full scale (LSB)
-     - 0.020
+     - 0.017
      - -0.002
-     - 0.099
+     - 0.094
    * - Comparator preamplifier gain at common mode 0 V
-     - 8.62
-     - 11.89
-     - 8.17
+     - 7.86
+     - 10.40
+     - 7.37
    * - Comparator noise with the latch term at common mode 0 V (uV rms)
-     - 168.6
-     - 120.9
-     - 210.2
+     - 173.6
+     - 124.3
+     - 217.1
    * - Comparator offset, no mismatch, common mode 0 V (mV)
-     - 0.088
-     - 0.068
-     - 0.088
+     - 0.049
+     - 0.010
+     - -0.029
    * - MSB group settling to 0.5 LSB, own row driver_settle (ns)
      - 20.55
      - 27.38
@@ -444,26 +451,27 @@ gate-level simulation of 64 conversions.
      - Power (uW)
    * - vdda: comparator and analog leakage
      - sixteen-input transistor run
-     - 0.401
+     - 0.348
    * - vref: drivers, arrays, samplers and their level-shift cell
      - sixteen-input transistor run
-     - 0.508
+     - 0.507
    * - Controller (vddd)
      - routed controller's power report, the kit's Liberty as it stands
      - 4.821
    * - Total
      - 
-     - 5.729
+     - 5.675
 
 The controller's figure is OpenROAD's report with the kit's typical Liberty as it stands, which the locked row power_logic judges. That Liberty gives each flip-flop's clock pin an unconditional internal-power group beside its conditional ones, and OpenSTA adds both, so each clock edge is counted twice. The flow bench also prints power_conditional_uw, the same design and activity with those 14 groups left out of a copy of the Liberty: 2.98 uW in the same run. It is not a row. On one flip-flop clocked at 1.6 MHz the kit's transistor netlist in ngspice draws 32 nW, the report 86 to 103 nW and the report without those groups 35 to 52 nW (``make dff-power``, 2026-12-25). The clock tree uses the kit's smallest buffer and the logic is mapped for area.
 
 7 Area
 ======
 
-The two drawn cells are measured from their layouts. The arrays, drivers
-and decoupling capacitor are not drawn yet, so the macro's area is an
-estimate, with each array unit on a 5 um pitch to leave room for its
-TopMetal1 plate and routing.
+The comparator and the sampler are measured from their layouts, as
+signoff's LVS step reports them in the run of section 5. The arrays,
+drivers and decoupling capacitor are not drawn yet, so the macro's area is
+an estimate, with each array unit on the 4.5 um pitch of the planned
+array.
 
 .. list-table::
    :header-rows: 1
@@ -473,17 +481,17 @@ TopMetal1 plate and routing.
      - Count
      - Area (um2)
    * - sar_comparator
-     - drawn, 54.2 x 75.6 um
+     - drawn, 32.5 x 43.55 um
      - 1
-     - 4094
+     - 1415
    * - sar_sampler
-     - drawn, 155.5 x 57.9 um
+     - drawn, 58.9 x 45.2 um
      - 2
-     - 17994
+     - 5326
    * - sar_array
-     - estimate, 513 units on a 5 um pitch
+     - estimate, 34 x 18 units with the dummy ring on a 4.5 um pitch
      - 2
-     - 25650
+     - 24786
    * - vref decoupling
      - four 57.7 um cap_cmim squares
      - 1
@@ -499,9 +507,39 @@ TopMetal1 plate and routing.
    * - Sum
      - 
      - 
-     - 68907
+     - 52696
 
-With about a fifth more for wiring between the blocks, the macro would take about 0.083 mm2.
+With about a fifth more for wiring between the blocks, the macro would take
+about 0.063 mm2.
+
+The comparator's matched nets carry the extracted capacitances below
+(``make pex`` in the run of section 5). Its drawn offset, the offset with no
+mismatch from the model's comparator run in the same run, is +0.039 to
++0.059 mV over common mode 0 to 0.5 V at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - First (fF)
+     - Second (fF)
+     - Difference (fF)
+   * - inp/inn
+     - 17.477
+     - 17.770
+     - -0.294
+   * - din/dip
+     - 25.704
+     - 25.786
+     - -0.081
+   * - lp/ln
+     - 18.019
+     - 18.009
+     - +0.010
+
+The sampler's bootstrap capacitor is at least 20.8 times all that
+hangs on its boosted nodes, the boost n-well included (boost_ratio in
+section 5).
 
 8 Curves
 ========
@@ -539,7 +577,7 @@ run named in section 5, and the layouts by ``make pictures``.
 9 Rows not met
 ==============
 
-Every row of the specification was met in the run of section 5, the stretch rows included, so no row is listed as unmet. The model's agreement row counts whole codes and was met with no margin at ss_cold and ff_hot, where one of the sixteen codes each differed by 1 LSB; the rows model_gain_diff and model_offset_diff, which resolve the model's line to a few hundredths of an LSB, put its gain within 0.051% and its offset within 0.083 LSB of the transistors' at every corner. The arrays, drivers and decoupling capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads in the array.
+Every row of the specification was met in the run of section 5, the stretch rows included, so no row is listed as unmet. The model's agreement row counts whole codes and was met with no margin at tt and ff_hot, where one of the sixteen codes each differed by 1 LSB; the rows model_gain_diff and model_offset_diff, which resolve the model's line to a few hundredths of an LSB, put its gain within 0.062% and its offset within 0.072 LSB of the transistors' at every corner. The arrays, drivers and decoupling capacitor are not drawn yet, so they are simulated from their schematics, with estimated wire loads in the array.
 
 10 Later versions
 =================

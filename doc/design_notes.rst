@@ -368,7 +368,12 @@ still starts to conduct 0.1 to 0.5 ns before dis falls through 0.5 V at
 the three corners, but the boost node starts every tracking phase at
 1.000 V and the switch's Vgs settles at 0.94 to 0.98 V, so no charge is
 lost that a run can see. The schematic with C8 was not simulated on its
-own.
+own. The heavier gctl costs stress margin: at the hold edge cbot falls
+through M12 and takes gctl with it through M6 while the switch's gate falls
+more slowly, so M6's gate-drain voltage is now the sampler's worst pair,
+1.112, 1.166 and 1.080 V at tt, ss_cold and ff_hot in the sampler bench of
+the CI run of 900588f, against 1.061, 1.089 and 1.048 V with the 18.8 fF
+of the Metal4 plate, and 1.179 V at the ff_hot_low crossing.
 
 3.14 Boost ratio read across a settling vref
 --------------------------------------------

@@ -195,9 +195,9 @@ was drawn.
 ================================
 
 The review of the first full build, which met every row of the
-specification, found the cases below. They are mended here, except those
-that judge a cell still to be drawn again (B5, B6), which the table marks
-as waiting; section 6 does the same for the drawn core.
+specification, found the cases below. B5 and B6 were mended when the
+comparator and the sampler were redrawn for the core, and B6's top-plate
+match waits for the drawn core; section 6 marks what waits in the same way.
 The figures in the last column come from the CI run of c333867 pinned to
 two cores (README, section 1) unless a run is named.
 
@@ -266,17 +266,28 @@ two cores (README, section 1) unless a run is named.
      - The extracted bootstrap capacitor is about 9.9 times its boosted
        nodes at cap_bcs, under the plan's 10.
      - medium
-     - Waits for the sampler's redrawing in the next step: switch beside
-       the capacitor, at least 13 times at cap_bcs.
-     - Waiting: boost_ratio from the sampler bench at every corner.
+     - Sampler redrawn at 58.9 x 45.2 um with the switch pair and the
+       bootstrap devices under the capacitor, gate on 11.4 um of Metal2 and
+       boost on 4.6 um of Metal3; the boost n-well simulated as the kit's
+       junction from its drawn area and perimeter; the row boost_ratio, at
+       least 13, the project's own (design notes 3.12 to 3.15).
+     - boost_ratio in the sampler bench: 38.94, 44.58 and 20.79 at tt, ss_cold and ff_hot
+       in the CI run of 900588f.
    * - B6
      - The comparator's inp and inn both leave its left edge; din and dip
        are open from above.
      - medium
-     - Waits for the comparator's redrawing in the next step, and the top
-       plates' match for the drawn core.
-     - Waiting: pair capacitances of the extracted comparator; the core's
-       top_plate_match_ff.
+     - Comparator redrawn at 32.5 x 43.55 um: inp on the left edge and inn
+       on the right, each a Metal4 bar with the same neighbours; the load
+       capacitors over the input pair with their vss plates on TopMetal1,
+       and no metal above Metal4 besides them (design notes 2.11 to 2.14).
+       The top plates' match waits for the drawn core.
+     - ``make pex`` in the CI run of 900588f: inp/inn 17.477 and 17.770 fF, din/dip
+       25.704 and 25.786 fF, lp/ln 18.019 and 18.009 fF; drawn offset at tt (sndr's comparator run,
+       no mismatch) +0.039 to +0.059 mV over common mode 0 to 0.5 V; Metal5 and
+       TopMetal1 only over x within +-10.7 um, y 18.25 to 25.95 um, and no
+       TopMetal2 (KLayout query of the GDS); DRC and LVS clean. Waiting:
+       the core's top_plate_match_ff.
    * - B7
      - The model's comp_gain was fitted, written and read, and never used.
      - low
@@ -370,3 +381,57 @@ rest waits for the steps that draw the core and the macro.
      - Budget set bottom-up at 1.6 uW; the 25 fJ goal printed as unmet
        until a report shows it.
      - Waiting: the controller for conversion on demand.
+
+7 Review of the work plan for the drawn core
+============================================
+
+The work toward the drawn core was cut into four steps: CI on two cores,
+the comparator and sampler redrawn, the arrays and driver banks drawn, and
+the core drawn. The cases below were found in that plan. The figures come
+from the CI run of 900588f pinned to two cores (README, section 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - A per-bench time table taken before the cuts needs a second full
+       two-core run, over 200 minutes with the dc runs outside CI.
+     - medium
+     - The table comes from each step's own CI run.
+     - README, section 1, from the CI run of 900588f.
+   * - E2
+     - A pool inside dc sized to the cores still puts about ten runs on
+       two cores, because signoff counts a command bench as one run.
+     - high
+     - Every command bench starts its simulations one at a time, and the
+       configurations run one after another.
+     - ``taskset -c 0,1 bash .ci/run``: 2986 s of wall time and 94.4 minutes of CPU, every run inside half its bench's limit.
+   * - E3
+     - "No metal above Metal4" on the comparator forbids its own MIM
+       loads.
+     - medium
+     - No metal above Metal4 besides the load capacitors, whose vss
+       plates are on TopMetal1 over din and dip.
+     - As B6: DRC, pair capacitances and the GDS query.
+   * - E4
+     - A boost ratio read as the gate's rise over vref depends on the
+       input and misses the capacitor's own side.
+     - medium
+     - boost_ratio from the fall of the switch's Vgs between the 0 and
+       1.0 V DC inputs, with the boost n-well in the run, solved with each
+       conversion's precharge level (design notes 3.14 and 3.15).
+     - tests/test_sampler.py with known ratios in both orders and a
+       settling precharge; boost_ratio as in B5.
+   * - E5
+     - A top-plate budget summed from the extracted wiring alone misses
+       the comparator input and the switch junction.
+     - high
+     - The budget row measures all the capacitance on each top plate in
+       a transistor run of the extracted core.
+     - Waiting: top_plate_budget_pct on the drawn core.

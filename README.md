@@ -26,80 +26,81 @@ clock.
 ## 1 Results
 
 All figures below come from one run: `.ci/run` on a clean clone of commit
-c333867, pinned to two cores with an empty HOME (`taskset -c 0,1 bash
-.ci/run`, 2026-12-25, 14:46 to 15:26 UTC, with a copy of the shared lock
-beside the clone so that the lock check ran). It took **2425 s of wall time
-and 76.4 minutes of CPU** (4539.7 s user and 46.0 s system, from
-`/usr/bin/time` around `.ci/run`), against 3759 s and 116 minutes for the
-same CI pinned to two cores on 40b3051 at the review. Its `signoff run`
-ended SIGNOFF PASS for `signoff/devmono.toml` (2208 s), then
-`signoff/sar_comparator.toml` (134 s) and `signoff/sar_sampler.toml`
-(66 s), and `signoff/pending` held no row. The corners are tt (1.2 V, 27 C),
-ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The column "From" says
-which netlist or view the figure comes from. Extracted means that the
-comparator and the sampler were simulated as Magic extracted them from
-their layouts (capacitance only), with the arrays and drivers from their
-schematics. Model means the real-number SystemVerilog model fitted at the
-same corner from block runs on those netlists. Note that signoff's own
-table labels the rows of the models configuration "met on the schematic",
-although each bench's netlist there is the extraction (its cells.spice
-reads "extracted by Magic"). The datasheet is in `doc/datasheet.rst`.
-A second CI run, of 812ad05, printed the same figures in every row; its
-times are under "Run time of each bench".
+900588f, pinned to two cores with an empty HOME (`env -u HOME taskset -c
+0,1 bash .ci/run`, 2026-12-25, 22:19 to 23:09 UTC, with a copy of the
+shared lock beside the clone so that the lock check ran). It took
+**2986 s of wall time and 94.4 minutes of CPU** (5612.9 s user and 49.4 s
+system, from `/usr/bin/time` around `.ci/run`), against 2425 s and 76.4
+minutes for the same CI on c333867 before the comparator and the sampler
+were redrawn. Its `signoff run` ended SIGNOFF PASS for
+`signoff/devmono.toml` (2705 s), then `signoff/sar_comparator.toml`
+(172 s) and `signoff/sar_sampler.toml` (92 s), and `signoff/pending`
+held no row. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and
+ff_hot (1.32 V, 85 C). The column "From" says which netlist or view the
+figure comes from. Extracted means that the comparator and the sampler were
+simulated as Magic extracted them from their layouts (capacitance only),
+with the arrays and drivers from their schematics. Model means the
+real-number SystemVerilog model fitted at the same corner from block runs
+on those netlists. Note that signoff's own table labels the rows of the
+models configuration "met on the schematic", although each bench's netlist
+there is the extraction (its cells.spice reads "extracted by Magic"). The
+datasheet is in `doc/datasheet.rst`.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|---|
-| main_tt, main_corners | dc code error from the fitted line (LSB) | at most 1 | 0.41 | 0.496 | 0.451 | extracted | met |
-| comp_noise | comparator input-referred noise, worst common mode from 0 to 0.5 V (uV rms) | at most 450 | 164.07 | 118.89 | 205.98 | extracted | met |
-| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, 30 mismatch samples (mV) | at most 1 | 0.2148 | - | - | extracted | met (tt only, as locked) |
-| comp_resolve | clock edge to valid decision for 0.5 mV, worst common mode and sign (ns) | at most 150 | 15.32 | 30.09 | 10.32 | extracted | met |
-| sampler_thd | sampler THD, -1 dBFS near Nyquist (dBc) | at most -66 | -82.11 | -79.37 | -82.12 | extracted | met |
-| sampler_stress | largest terminal-pair voltage of any sampler device, whole sampler run (V) | at most 1.32 | 1.0521 | 1.0683 | 1.0463 | extracted | met |
-| power_analog | analog core power from vdda and vref (uW) | at most 10 | 0.9083 | - | - | extracted | met (tt only, as locked) |
+| main_tt, main_corners | dc code error from the fitted line (LSB) | at most 1 | 0.44 | 0.41 | 0.497 | extracted | met |
+| comp_noise | comparator input-referred noise, worst common mode from 0 to 0.5 V (uV rms) | at most 450 | 172.96 | 123.97 | 216.45 | extracted | met |
+| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, 30 mismatch samples (mV) | at most 1 | 0.1563 | - | - | extracted | met (tt only, as locked) |
+| comp_resolve | clock edge to valid decision for 0.5 mV, worst common mode and sign (ns) | at most 150 | 14.95 | 30.00 | 10.07 | extracted | met |
+| sampler_thd | sampler THD, -1 dBFS near Nyquist (dBc) | at most -66 | -78.38 | -77.75 | -76.75 | extracted | met |
+| sampler_stress | largest terminal-pair voltage of any sampler device, whole sampler run (V) | at most 1.32 | 1.1119 | 1.1658 | 1.08 | extracted | met |
+| boost_ratio | bootstrap capacitor over its load on the boosted nodes, boost n-well included, from the fall of Vgs between DC inputs at 0 and 1.0 V, own row | at least 13 | 38.94 | 44.58 | 20.79 | extracted | met |
+| power_analog | analog core power from vdda and vref (uW) | at most 10 | 0.8549 | - | - | extracted | met (tt only, as locked) |
 | power_logic | routed controller power at 1.6 MHz, typical Liberty as the kit gives it (uW) | at most 10 | 4.8205 | - | - | routed layout | met |
-| goal power_uw | power_analog plus power_logic (uW) | at most 10 | 5.7288 | - | - | extracted, routed layout | met |
-| sndr | SNDR at -1 dBFS near Nyquist, 4096-sample coherent FFT (dB) | at least 57 | 60.74 | 60.80 | 60.47 | model | met |
-| sndr_stretch | the same, stretch row (dB) | at least 59 | 60.74 | 60.80 | 60.47 | model | met |
-| model_agreement | largest difference between model and transistor codes, sixteen inputs (LSB) | at most 1 | 0 | 1 | 1 | model, extracted | met |
+| goal power_uw | power_analog plus power_logic (uW) | at most 10 | 5.6754 | - | - | extracted, routed layout | met |
+| sndr | SNDR at -1 dBFS near Nyquist, 4096-sample coherent FFT (dB) | at least 57 | 60.67 | 60.73 | 60.36 | model | met |
+| sndr_stretch | the same, stretch row (dB) | at least 59 | 60.67 | 60.73 | 60.36 | model | met |
+| model_agreement | largest difference between model and transistor codes, sixteen inputs (LSB) | at most 1 | 1 | 0 | 1 | model, extracted | met |
 | dnl_stretch | largest DNL from the model's code density, worst of 30 mismatch samples (LSB) | at most 0.5 | 0.1562 | - | - | model, array schematic | met |
 | logic_bench | failed checks of the self-checking bench around the model | 0 | 0 | - | - | RTL in Icarus | met |
 | logic_reset | outputs unknown after reset in Icarus | 0 | 0 | - | - | RTL in Icarus | met |
 | flow_drc | violations after detailed routing of sar_ctrl | 0 | 0 | - | - | routed layout | met |
 | flow_setup_slow, flow_hold_slow | worst slacks, slow Liberty (1.08 V, 125 C), 5% derate (ns) | at least 0 | 9.65, 0.3735 | - | - | routed layout | met |
 | flow_setup_fast, flow_hold_fast | worst slacks, fast Liberty (1.32 V, -40 C), 5% derate (ns) | at least 0 | 9.854, 0.1283 | - | - | routed layout | met |
-| model_gain_diff | model's fitted gain against the transistors', own row (%) | at most 0.2 | 0.0048 | 0.0162 | 0.0510 | model, extracted | met |
-| model_offset_diff | model's fitted offset against the transistors', own row (LSB) | at most 0.25 | 0.0744 | 0.0660 | 0.0830 | model, extracted | met |
-| core_weight_error | largest unit-group step on sar_core against its binary share, own row (LSB) | at most 0.25 | 0.0565 | 0.0572 | 0.0636 | extracted | met |
+| model_gain_diff | model's fitted gain against the transistors', own row (%) | at most 0.2 | 0.0613 | 0.0353 | 0.0321 | model, extracted | met |
+| model_offset_diff | model's fitted offset against the transistors', own row (LSB) | at most 0.25 | 0.0043 | 0.0717 | 0.0159 | model, extracted | met |
+| core_weight_error | largest unit-group step on sar_core against its binary share, own row (LSB) | at most 0.25 | 0.0336 | 0.0351 | 0.0364 | extracted | met |
 | driver_settle | MSB group settled to 0.5 LSB, own row (ns) | at most 150 | 20.55 | 27.38 | 14.17 | schematic | met |
 | lu_b_distance, lu_b_violations | farthest N+ point from a substrate tie, both drawn cells (um); areas beyond 20 um | at most 20; 0 | 10.77; 0 | - | - | layout | met |
 | wide_metal_* | spaces under the wide-metal rules, Metal1, Metal2 to 5, TopMetal2 | 0 | 0 | - | - | layout | met |
-| sar_comparator comp_resolve | the same row on the comparator's own configuration (ns) | at most 150 | 15.31 | 30.09 | 10.32 | extracted | met, DRC and LVS clean |
-| sar_sampler sampler_stress | stress over the short sampler bench, on the sampler's own configuration (V) | at most 1.32 | 1.0511 | 1.068 | 1.0497 | extracted | met, DRC and LVS clean |
+| sar_comparator comp_resolve | the same row on the comparator's own configuration (ns) | at most 150 | 14.95 | 30.00 | 10.07 | extracted | met, DRC and LVS clean |
+| sar_sampler sampler_stress | stress over the short sampler bench, on the sampler's own configuration (V) | at most 1.32 | 1.1119 | 1.1661 | 1.1589 | extracted | met, DRC and LVS clean |
 
 All four planted faults were caught in the same run. Crossing the outputs
 of the p-side drivers of the 128-unit and 64-unit groups in sar_core fails
-core_weight_error (64.03 to 64.46 LSB over the three corners). Clearing the
+core_weight_error (64.03 to 64.45 LSB over the three corners). Clearing the
 comparator enable one cycle late in sar_ctrl gives 80 failures on the logic
 bench (logic_bench). The bootstrap capacitor given a tenth of its side
-fails sampler_thd (-20.78 to -6.85 dBc over the three corners), and the
+fails sampler_thd (-20.93 to -10.19 dBc over the three corners), and the
 comparator's substrate tie strip left out of its layout script fails DRC.
 Other figures that the run printed are listed below.
 
 | Figure | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model SFDR (dB) | - | 79.57 | 75.11 | 77.67 |
-| model ENOB (bits) | - | 9.797 | 9.808 | 9.753 |
-| dc gain error, transistors and the model's line (%) | model within 0.2 | 2.214, 2.219 | 2.118, 2.101 | 2.277, 2.328 |
-| dc offset, transistors and the model's line (LSB) | model within 0.25 | -0.084, -0.159 | -0.206, -0.140 | -0.087, -0.170 |
-| aperture delay, sampler bench, held sine against its source (ns) | - | 78.15 | 93.08 | 65.02 |
-| aperture delay, the model's own sampler run (ns) | - | 76.56 | 91.12 | 63.74 |
-| sampler droop over the hold (LSB) | at most 0.25 at ff_hot | 0.020 | -0.002 | 0.099 |
-| sampler track edge, sample rising to the switch conducting (ns) | well inside 2.4 us | 2.62 | 3.67 | 2.02 |
-| current into vref while vref is held at 0 V (uA) | - | 0.048 | 0.039 | 0.056 |
-| dc first conversion after reset, error (LSB) | - | 0.089 | 0.214 | 0.205 |
-| dc power, vdda and vref (uW) | - | 0.401, 0.508 | 0.330, 0.547 | 0.519, 0.544 |
-| comparator preamplifier gain at common mode 0 V | at least 4 | 8.62 | 11.89 | 8.17 |
-| comparator noise with the latch term at common mode 0 V (uV rms) | - | 168.6 | 120.9 | 210.2 |
+| model SFDR (dB) | - | 76.56 | 76.65 | 76.17 |
+| model ENOB (bits) | - | 9.785 | 9.795 | 9.735 |
+| dc gain error, transistors and the model's line (%) | model within 0.2 | 2.240, 2.302 | 2.214, 2.179 | 2.382, 2.414 |
+| dc offset, transistors and the model's line (LSB) | model within 0.25 | -0.023, -0.027 | -0.084, -0.013 | 0.034, 0.018 |
+| aperture delay, sampler bench, held sine against its source (ns) | - | 77.60 | 91.91 | 64.69 |
+| aperture delay, the model's own sampler run (ns) | - | 75.89 | 89.86 | 63.32 |
+| sampler droop over the hold (LSB) | at most 0.25 at ff_hot | 0.017 | -0.002 | 0.094 |
+| sampler track edge, sample rising to the switch conducting (ns) | well inside 2.4 us | 2.39 | 3.42 | 1.81 |
+| current into vref while vref is held at 0 V (uA) | - | 0.073 | 0.056 | 0.096 |
+| dc first conversion after reset, error (LSB) | - | 0.200 | 0.089 | 0.477 |
+| dc power, vdda and vref (uW) | - | 0.348, 0.507 | 0.289, 0.543 | 0.460, 0.543 |
+| comparator preamplifier gain at common mode 0 V | at least 4 | 7.86 | 10.40 | 7.37 |
+| comparator noise with the latch term at common mode 0 V (uV rms) | - | 173.6 | 124.3 | 217.1 |
+| comparator drawn offset, no mismatch, common mode 0 to 0.5 V (mV) | - | 0.039 to 0.059 | 0 to 0.010 | -0.127 to -0.029 |
 | controller power without the clock pins' unconditional internal-power groups (uW) | - | 2.98 | - | - |
 
 The flow bench prints two controller powers for the same routed design and
@@ -115,71 +116,72 @@ transistor netlist in ngspice draws 32 nW where the report gives 86 to
 
 Each figure is the wall time of one run of the CI run above, from the
 command file that signoff writes when it starts the run to the last file
-written in its folder (`python3 scripts/run_times.py build/signoff/*/`).
-No more simulations ran at once than cores; signoff runs a drawn cell's
-KLayout DRC (68 s for the comparator) beside its bench runs, which is not a
-simulation, so for that minute three processes shared the two cores. Each
-run's wall time is therefore about its CPU time: the runs add up to about
-4650 s with the build and tests, against 4586 s of CPU. Every run finished inside half of its bench's limit
-(`minutes` in the configuration, stated there with these figures).
+written in its folder (`python3 scripts/run_times.py build/signoff/devmono/
+build/signoff/sar_comparator/ build/signoff/sar_sampler/`). No more
+simulations ran at once than cores; signoff runs a drawn cell's KLayout DRC
+(87 s for the comparator) beside its bench runs, which is not a simulation,
+so for that time three processes shared the two cores. Every run finished
+inside half of its bench's limit (`minutes` in the configuration, stated
+there with these figures), the closest being dc at ff_hot, 800 s of 40
+minutes, and sar_comparator's comp_speed at tt, 83 s of 5 minutes.
 
 | Bench | tt (s) | ss_cold (s) | ff_hot (s) | Limit (min) |
 |---|---|---|---|---|
-| dc | 538 | 498 | 589 | 40 |
-| sndr | 136 | 140 | 171 | 10 |
-| sampler | 74 | 75 | 69 | 10 |
-| weights | 64 | 60 | 71 | 5 |
-| comp_speed | 57 | 57 | 57 | 5 |
-| comp_noise | 15 | 15 | 15 | 5 |
-| driver | 6 | 7 | 6 | 5 |
-| comp_offset, 30 mismatch samples at tt | 19 to 24 each, 634 in all | - | - | 5 |
-| dnl, 30 mismatch samples at tt | 9 to 15 each, 356 in all | - | - | 5 |
-| flow | 42 | - | - | 10 |
-| logic | 1 | - | - | 5 |
+| dc | 752 | 715 | 800 | 40 |
+| sndr | 174 | 170 | 175 | 10 |
+| sampler | 96 | 96 | 98 | 10 |
+| weights | 65 | 63 | 67 | 5 |
+| comp_speed | 73 | 73 | 72 | 5 |
+| comp_noise | 19 | 19 | 19 | 5 |
+| driver | 8 | 8 | 7 | 5 |
+| comp_offset, 30 mismatch samples at tt | 25 to 27 each, 758 in all | - | - | 5 |
+| dnl, 30 mismatch samples at tt | 12 to 13 each, 383 in all | - | - | 5 |
+| flow | 55 | - | - | 10 |
+| logic | under 1 | - | - | 5 |
 | layout_rules | under 1 | - | - | 5 |
-| sar_comparator: comp_speed | 65 | 66 | 62 | 5 |
-| sar_comparator: KLayout DRC | 68 | - | - | - |
-| sar_sampler: sampler_edge | 31 | 33 | 32 | 5 |
+| sar_comparator: comp_speed | 83 | 82 | 81 | 5 |
+| sar_comparator: KLayout DRC | 87 | - | - | - |
+| sar_sampler: sampler_edge | 45 | 44 | 44 | 5 |
+
+The faults' reruns are listed below.
 
 | Fault | Row it fails | Rerun (s) |
 |---|---|---|
-| bootstrap_cap_decimal | sampler_thd, after rebuilding and extracting the sampler | 295 |
-| driver_groups_swapped | core_weight_error | 219 |
+| bootstrap_cap_decimal | sampler_thd, after rebuilding and extracting the sampler | 286 |
+| driver_groups_swapped | core_weight_error | 188 |
 | comparator_enable_late | logic_bench | 1 |
-| comparator_ptap_missing | DRC of sar_comparator | 6 |
+| comparator_ptap_missing | DRC of sar_comparator (LU.b) | 8 |
 
-devmono's spec stage took 1913 s and its faults 295 s, the two faults
-running side by side.
-
-A second run of the same command, on a clean clone of 812ad05 (the README
-and datasheet of this run on top of c333867, with no change to a bench,
-cell or configuration) on the same kind of machine after a restart,
-2026-12-25 from 16:21 to 17:15 UTC, printed the same figure in every row
-of all three configurations and ended SIGNOFF PASS for each. It took
-**3254 s of wall time and 103.0 minutes of CPU** (6120.8 s user and 58.2 s
-system): devmono 2964 s (spec 2667 s, faults 296 s), sar_comparator 175 s
-and sar_sampler 94 s. Most runs took 30 to 50% longer than above (dc 793,
-747 and 826 s at tt, ss_cold and ff_hot; sndr 204, 202 and 226 s; sampler
-112, 112 and 103 s; comp_speed 78, 76 and 79 s; comp_offset 26 to 33 s a
-sample), the weights runs about as long (69, 63 and 67 s) and the driver
-fault's rerun shorter (186 s); the cause of the difference was not looked
-into. Every run of that CI run too finished inside half of its bench's
-limit, the closest being sndr at ff_hot, 226 s of 10 minutes, and dc at
-ff_hot, 826 s of 40 minutes.
-
-Commit 6d6a280 changes no figure (one function writes the flow bench's
-conditional Liberty copy for both it and `make dff-power`). CI on a clean
-clone of it with an empty HOME printed the same figure in every row and
-ended SIGNOFF PASS for all three configurations twice on 2026-12-25:
-unpinned on 8 cores from 17:22 UTC in 1193 s of wall time (6020.7 s user
-and 55.9 s system), and pinned to two cores from 17:42 UTC in 2993 s of
-wall time and 94.5 minutes of CPU (5622.4 s user and 49.2 s system), with
-dc at most 778 s (ff_hot) and sndr at most 183 s (tt).
+devmono's spec stage took 2419 s and its faults 286 s, the two faults
+running side by side. dc took 30 to 40% longer than in the CI run of
+c333867 (538, 498 and 589 s there), of which the 10 ns largest step that
+dc now takes (design notes 4.4) accounts for little in runs outside CI;
+the rest of the difference was not looked into. signoff noted that the
+short sampler bench's operating point at t = 0 converged only by ngspice's
+transient fallback at tt. Every source is at 0 V then, and a run outside
+CI of the same bench on the first drawing of the sampler without the boost
+well showed the same fallback, so it is not new.
 
 ### Runs outside CI
 
-Two dc runs were made outside CI on 2026-12-25 from 14:30 UTC, each alone
-on one core, on the tree committed as c333867:
+These runs were made on the redrawn cells, with the code committed as
+900588f, on 2026-12-25 before or beside the CI run:
+
+- `python3 -m benches.dc --corner X --no-model` at tt, ss_cold and ff_hot,
+  three at once on 8 cores: code error 0.440, 0.410 and 0.497 LSB, as in
+  CI. With the earlier 20 ns largest step the run at ss_cold stopped with
+  'timestep too small' (design notes 4.4).
+- `python3 scripts/crossings.py --only '*/comp_speed' --only '*/comp_noise'
+  --only '*/sampler_edge'`: the comparator's and the sampler's short
+  benches at the corner crossings, each inside its row (devmono crossings,
+  section 2.1).
+- `signoff sim signoff/devmono.toml comp_offset --corner tt --samples 0`:
+  drawn offset +0.039 to +0.059 mV, as in CI's sndr run.
+
+The runs below were made on the first drawing of the comparator and the
+sampler and were not repeated on the redrawn cells. Two dc runs were made
+outside CI on 2026-12-25 from 14:30 UTC, each alone on one core, on the
+tree committed as c333867:
 
 - `python3 -m benches.dc --corner tt --cases tests/cases/dc_over_range.txt`:
   sixteen in-range inputs with -1.05 V and +1.05 V among them, each
@@ -210,16 +212,50 @@ The comparator and the sampler are drawn by short Magic scripts in
 them, the sixteen-input test included. Each has a configuration of its own
 (`signoff/sar_comparator.toml`, `signoff/sar_sampler.toml`) that checks it
 with the PDK's KLayout DRC deck and LVS and holds one row on that cell
-alone. The comparator's input pair is common-centroid with dummies and its
-latch is mirrored about the cell's centre line. The sampler is drawn once
-and placed twice in the core.
+alone. Both were redrawn compactly for the core.
 
-The areas below are the figures of the same run.
+The comparator is mirrored about its vertical centre line. inp leaves on
+its left edge and inn on its right, each as a Metal4 bar with the same
+neighbours, so that the two arrays reach them by mirrored routes. The input
+pair is common-centroid, D A B A B D over D B A B A D, so that each unit's
+mirror image is a unit of the other device. The two 50 fF load capacitors
+lie over the input pair and the channel between its rows with their vss
+plates on TopMetal1, which shield the din and dip tracks there from above;
+the din and dip tracks in the channel above the NMOS row are not under
+them. Metal5 and TopMetal1 appear only in the capacitors, and the cell has
+no TopMetal2. clk, outp and outn leave on Metal4 at the top edge,
+vdd on a Metal1 strap at the top left and vss on Metal3 at the bottom.
 
-| Cell | Size (um) | Area (um2) |
-|---|---|---|
-| sar_comparator | 54.2 x 75.6 | 4093.7 |
-| sar_sampler | 155.5 x 57.9 | 8997 |
+The sampler stands its switch pair and bootstrap devices in one row under
+the 25 x 25 um bootstrap capacitor, with the phase logic beside them and
+the small capacitors and the input resistors to the left. The switch's gate
+runs on 11.4 um of Metal2 and the boost node on 4.6 um of Metal3 over it.
+top leaves on the right edge, toward the array, and vin, sample, vref, vdda
+and vss on the left. Magic extracts no well capacitance, so the layout
+script writes the boost n-well's drawn area and perimeter beside the GDS,
+and the sampler's benches hang the kit's n-well junction with those figures
+on each boost node (design notes 3.15).
+
+`make pex` extracts both cells and prints the extracted capacitance of the
+comparator's matched pairs, each net's total to every other net. The
+figures below come from the CI run of section 1, which runs `make pex`
+after `make all`. The drawn offset is the comparator's offset with no
+mismatch at tt, from sndr's comparator run in the same CI run
+(model_comp_offset_mv at each common mode).
+
+| Pair | First (fF) | Second (fF) | Difference (fF) |
+|---|---|---|---|
+| inp/inn | 17.477 | 17.770 | -0.294 |
+| din/dip | 25.704 | 25.786 | -0.081 |
+| lp/ln | 18.019 | 18.009 | +0.010 |
+
+The cells' areas, from signoff's LVS step in the same run, are given
+below.
+
+| Cell | Size (um) | Area (um2) | First drawing (um2) |
+|---|---|---|---|
+| sar_comparator | 32.5 x 43.55 | 1415.4 | 4093.7 |
+| sar_sampler | 58.9 x 45.2 | 2662.8 | 8997 |
 
 ![sar_comparator](doc/sar_comparator.png)
 ![sar_sampler](doc/sar_sampler.png)
