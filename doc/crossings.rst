@@ -125,7 +125,7 @@ The comparator's and the sampler's short benches were run again at every
 crossing once both cells had been redrawn for the core, on the code of
 900588f with only documents changed (``python3 scripts/crossings.py --only
 '*/comp_speed' --only '*/comp_noise' --only '*/sampler_edge'``, 2026-12-25,
-two runs at a time on 8 cores, about 22 minutes). The sampler's short bench
+two runs at a time on 8 cores, about 6.5 minutes). The sampler's short bench
 now carries the boost n-well. The driver, which did not change, was not run
 again.
 

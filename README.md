@@ -162,6 +162,16 @@ transient fallback at tt. Every source is at 0 V then, and a run outside
 CI of the same bench on the first drawing of the sampler without the boost
 well showed the same fallback, so it is not new.
 
+A second run of the same command, on a clean clone of cabd6f2 (the
+documents of this run and the limit comments in the configurations on top
+of 900588f), 2026-12-25 23:20 to 2026-12-26 00:12 UTC, printed the same
+value in every row of values.csv of all three configurations and ended
+SIGNOFF PASS for each, signoff/pending holding no row. It took **3080 s of
+wall time and 97.4 minutes of CPU** (5791.5 s user and 51.5 s system):
+devmono 2792 s (faults 291 s), sar_comparator 175 s and sar_sampler 94 s,
+with dc at 787, 745 and 838 s and sndr at 174, 172 and 177 s, every run
+inside half of its bench's limit.
+
 ### Runs outside CI
 
 These runs were made on the redrawn cells, with the code committed as
@@ -248,6 +258,9 @@ mismatch at tt, from sndr's comparator run in the same CI run
 | inp/inn | 17.477 | 17.770 | -0.294 |
 | din/dip | 25.704 | 25.786 | -0.081 |
 | lp/ln | 18.019 | 18.009 | +0.010 |
+
+The drawn offset at tt is +0.049, +0.059, +0.049, +0.039 and +0.049 mV at
+common modes of 0, 62, 125, 250 and 500 mV.
 
 The cells' areas, from signoff's LVS step in the same run, are given
 below.
