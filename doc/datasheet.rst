@@ -53,7 +53,9 @@ The macro's ports are listed below.
    * - vref
      - in
      - 1.0 V reference for the bottom-plate drivers, the dummy units and the
-       samplers
+       samplers. vdda must be up before vref is applied and stay up until
+       vref is removed, because a PMOS source on vref lies in an n-well on
+       vdda in each sampler.
    * - vdda, vssa
      - supply
      - analog supply and ground, 1.08 to 1.32 V
@@ -108,6 +110,9 @@ differential around 0.5 V, so one LSB is 1.953 mV.
      - 40
      - 50
      - 60
+
+vdda must be up before vref is applied and stay up until vref is removed,
+because a PMOS source on vref lies in an n-well on vdda in each sampler.
 
 Every figure in section 5 was taken at the three corners below, with vref
 at 1.0 V from the board through 10 ohm, 100 nF (0.1 ohm) at the board and
@@ -218,7 +223,7 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - 123.97
      - 216.45
      - extracted
-   * - comp_offset_shift: offset change over common mode 0 to 0.5 V, 30 samples (mV)
+   * - comp_offset_shift: offset change over common mode 0 to 0.5 V, first decision after power-up, 30 samples (mV)
      - at most 1
      - 0.156
      - 
@@ -314,6 +319,10 @@ Rows measured at one corner only are given in the tt column: the mismatch rows a
      - 
      - 
      - routed layout
+
+With the comparator clocked every cycle, as in a conversion, the offset
+moves further with common mode than the comp_offset_shift figure above
+shows.
 
 The rows of the project's own below are judged in the same run beside the
 specification's.
@@ -424,7 +433,7 @@ The figures below were printed by the same run beside the rows.
      - 173.6
      - 124.3
      - 217.1
-   * - Comparator offset, no mismatch, common mode 0 V (mV)
+   * - Comparator offset, no mismatch, first decision after power-up, common mode 0 V (mV)
      - 0.049
      - 0.010
      - -0.029
@@ -514,7 +523,8 @@ about 0.063 mm2.
 
 The comparator's matched nets carry the extracted capacitances below
 (``make pex`` in the run of section 5). Its drawn offset, the offset with no
-mismatch from the model's comparator run in the same run, is +0.039 to
+mismatch on the first decision after power-up, from the model's comparator
+run in the same run, is +0.039 to
 +0.059 mV over common mode 0 to 0.5 V at tt.
 
 .. list-table::
@@ -558,8 +568,8 @@ run named in section 5, and the layouts by ``make pictures``.
 
 .. figure:: comparator_offset.png
 
-   Comparator offset against common mode, 30 mismatch samples at tt,
-   extracted layout.
+   Comparator offset against common mode, first decision after power-up,
+   30 mismatch samples at tt, extracted layout.
 
 .. figure:: dnl_sample.png
 

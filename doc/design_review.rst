@@ -331,6 +331,13 @@ two cores (README, section 1) unless a run is named.
      - low
      - Counted once (design notes 6.5).
      - tests/test_spectrum.py puts power at Nyquist.
+   * - B12
+     - The offset shift held only for the first decision after power-up;
+       no supply order was given, though vref without vdda forward-biases
+       a sampler PMOS junction.
+     - low
+     - Offset narrowed in README and datasheet; order in datasheet.
+     - None: documents only.
 
 6 Review of the change "whole core drawn, conversion on demand"
 ===============================================================

@@ -50,7 +50,7 @@ datasheet is in `doc/datasheet.rst`.
 |---|---|---|---|---|---|---|---|
 | main_tt, main_corners | dc code error from the fitted line (LSB) | at most 1 | 0.44 | 0.41 | 0.497 | extracted | met |
 | comp_noise | comparator input-referred noise, worst common mode from 0 to 0.5 V (uV rms) | at most 450 | 172.96 | 123.97 | 216.45 | extracted | met |
-| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, 30 mismatch samples (mV) | at most 1 | 0.1563 | - | - | extracted | met (tt only, as locked) |
+| comp_offset_shift | largest offset change over common mode 0 to 0.5 V, first decision after power-up, 30 mismatch samples (mV) | at most 1 | 0.1563 | - | - | extracted | met (tt only, as locked) |
 | comp_resolve | clock edge to valid decision for 0.5 mV, worst common mode and sign (ns) | at most 150 | 14.95 | 30.00 | 10.07 | extracted | met |
 | sampler_thd | sampler THD, -1 dBFS near Nyquist (dBc) | at most -66 | -78.38 | -77.75 | -76.75 | extracted | met |
 | sampler_stress | largest terminal-pair voltage of any sampler device, whole sampler run (V) | at most 1.32 | 1.1119 | 1.1658 | 1.08 | extracted | met |
@@ -100,7 +100,7 @@ Other figures that the run printed are listed below.
 | dc power, vdda and vref (uW) | - | 0.348, 0.507 | 0.289, 0.543 | 0.460, 0.543 |
 | comparator preamplifier gain at common mode 0 V | at least 4 | 7.86 | 10.40 | 7.37 |
 | comparator noise with the latch term at common mode 0 V (uV rms) | - | 173.6 | 124.3 | 217.1 |
-| comparator drawn offset, no mismatch, common mode 0 to 0.5 V (mV) | - | 0.039 to 0.059 | 0 to 0.010 | -0.127 to -0.029 |
+| comparator drawn offset, no mismatch, first decision after power-up, common mode 0 to 0.5 V (mV) | - | 0.039 to 0.059 | 0 to 0.010 | -0.127 to -0.029 |
 | controller power without the clock pins' unconditional internal-power groups (uW) | - | 2.98 | - | - |
 
 The flow bench prints two controller powers for the same routed design and
@@ -250,7 +250,8 @@ on each boost node (design notes 3.15).
 comparator's matched pairs, each net's total to every other net. The
 figures below come from the CI run of section 1, which runs `make pex`
 after `make all`. The drawn offset is the comparator's offset with no
-mismatch at tt, from sndr's comparator run in the same CI run
+mismatch at tt on its first decision after power-up, from sndr's
+comparator run in the same CI run
 (model_comp_offset_mv at each common mode).
 
 | Pair | First (fF) | Second (fF) | Difference (fF) |
